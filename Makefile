@@ -2,20 +2,37 @@
 
 CONFIG := signoff/pemlin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CHANNEL_BENCHES := ac thd noise cmrr power record powerup loop thd_ref fhp_match
+# The layout script needs the klayout module, which the kit's Python has.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+GDS := build/layout/pemlin.gds
+CHANNEL_BENCHES := ac thd noise cmrr power record powerup loop release cm_recovery thd_ref fhp_match
 BLOCK_BENCHES := pr_dc pr_rest pr_dynamic ota_dc cmfb_range
 
-.PHONY: test pytest signoff typical blocks tolerance caps held
+.PHONY: test pytest gds layout signoff typical blocks tolerance caps crossings mismatch caps_matched
 
-# What CI runs: product tests, then every configuration in signoff/.
-test: pytest signoff
+# What CI runs: product tests, the layout, then every configuration in signoff/,
+# side by side, each into its own log.
+test: pytest gds signoff
 
 pytest:
 	python3 -m pytest -q tests
 
+# The GDS of every leaf and of the channel, drawn from layout/.
+gds:
+	$(LAYOUT_PYTHON) layout/pemlin_layout.py $(GDS)
+
+# DRC, LVS and extraction of the drawn channel.
+layout: gds
+	signoff run signoff/pemlin_channel.toml --only drc,lvs,pex
+
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
@@ -51,9 +68,23 @@ tolerance:
 	    python3 tools/tolerance_run.py thd --corner $$corner --deck-options "reltol=1e-4" || exit 1; \
 	done
 
-# Regenerate the capacitor array and the held channels.
+# Block benches and thd at the crossings of the supply, temperature and
+# process ranges, recorded in runs/crossings.txt.
+crossings:
+	tools/crossings.sh
+
+# THD at 5 Hz over 10 mismatch samples at fast, recorded in runs/. A missed
+# sample is recorded too, so the exit status of signoff sim is kept in the file.
+mismatch: gds
+	@mkdir -p runs; { echo "== signoff sim tools/mismatch.toml thd --corner fast --samples 10"; \
+	    signoff sim tools/mismatch.toml thd --corner fast --samples 10 -j 4; echo "exit $$?"; } \
+	    > runs/thd_mismatch_fast.txt 2>&1; cat runs/thd_mismatch_fast.txt
+
+# CMRR over 30 samples at tt on the schematic with capacitor mismatch off, against
+# the same run with it on, recorded in runs/.
+caps_matched:
+	tools/caps_matched.sh
+
+# Regenerate the capacitor array.
 caps:
 	python3 tools/make_caps.py
-
-held:
-	python3 tools/make_held_channel.py

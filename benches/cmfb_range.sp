@@ -11,7 +11,7 @@ Rreference reference vcm 10k
 * reference OTA in unity feedback, for the operating cmc
 Xbias vbp vbpc vbnc vbn vdd 0 pemlin_bias
 Xota outn outp outp outn cmc vbp vbpc vbnc vbn vdd 0 pemlin_ota
-Xcmfb outp outn vcm cmc vbp vbn vdd 0 pemlin_cmfb
+Xcmfb outp outn outp outn vcm cmc vbp vbn vdd 0 pemlin_cmfb
 Cloadp outp 0 10p
 Cloadn outn 0 10p
 
@@ -24,7 +24,7 @@ Vdifferential differential 0 0
 Bdrivep testp 0 V = V(vcm) + V(common_error) + V(differential)
 Bdriven testn 0 V = V(vcm) + V(common_error) - V(differential)
 Vhold held 0 0.5
-Xtest testp testn vcm held vbp vbn vdd 0 pemlin_cmfb
+Xtest testp testn testp testn vcm held vbp vbn vdd 0 pemlin_cmfb
 
 .option method=gear reltol=1e-4 itl2=200
 

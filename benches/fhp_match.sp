@@ -4,16 +4,18 @@
 .param ac_dm=1
 
 Vsup vdd 0 {vdd}
-Xdut inp inn outp outn vcm ibias c2 c1 c0 settle vdd 0 pemlin_channel_held
-.include benches/channel_held.spice
-.include benches/nodeset.spice
+Xdut inp inn outp outn vcm ibias c2 c1 c0 settle vdd 0 pemlin_channel
+.include design/pemlin_channel.spice
+.include benches/channel_wells.spice
+.include benches/channel_holds.spice
 
 * conventional channel with its own bias current and loads
 Ibiasconv ibiasconv 0 100n
 Rbiasconv ibiasconv 0 1G
 Cbiasconv ibiasconv 0 2p
-Xconv inp inn outpconv outnconv vcm ibiasconv c2 c1 c0 settle vdd 0 pemlin_channel_conv_held
-.include benches/channel_conv_held.spice
+Xconv inp inn outpconv outnconv vcm ibiasconv c2 c1 c0 settle vdd 0 pemlin_channel_conv
+.include design/pemlin_channel_conv.spice
+.include benches/channel_conv_holds.spice
 Cloadpconv outpconv 0 10p
 Cloadnconv outnconv 0 10p
 

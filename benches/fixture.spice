@@ -9,7 +9,7 @@
 .param code2=1 code1=0 code0=0 settle_on=0 settle_end=1m
 * Transient benches set settle_on=1: the operating point is then taken with the
 * settle switches closed, and the pulse ends at settle_end. With the switches open
-* ngspice finds no operating point (see benches/channel_held.spice).
+* ngspice finds no operating point (see benches/channel_holds.spice).
 .param ramp_from=1 ramp_time=1u
 
 * bias current drawn from the pin

@@ -5,9 +5,10 @@
 .param ac_dm=2
 
 Vsup vdd 0 {vdd}
-Xdut inp inn outp outn vcm ibias c2 c1 c0 settle vdd 0 pemlin_channel_held
-.include benches/channel_held.spice
-.include benches/nodeset.spice
+Xdut inp inn outp outn vcm ibias c2 c1 c0 settle vdd 0 pemlin_channel
+.include design/pemlin_channel.spice
+.include benches/channel_wells.spice
+.include benches/channel_holds.spice
 
 .include benches/small_signal.spice
 

@@ -26,7 +26,7 @@ Cservo servo 0 1
 * OTA with its CMFB and bias
 Xbias vbp vbpc vbnc vbn vdd 0 pemlin_bias
 Xota inp inn outp outn cmc vbp vbpc vbnc vbn vdd 0 pemlin_ota
-Xcmfb outp outn vcm cmc vbp vbn vdd 0 pemlin_cmfb
+Xcmfb outp outn outp outn vcm cmc vbp vbn vdd 0 pemlin_cmfb
 
 * output loads
 Cloadp outp 0 10p

@@ -3,11 +3,15 @@
 .include benches/fixture.spice
 .param tone_amp=1.25m tone_freq=10 cm_amp=10m cm_freq=50 offset=0.1
 .param settle_on=1 settle_end=1m
+* The tone and the interference start 1 ms after the settle release. The pulse
+* stores whatever the input holds when it ends (0.16 mV of tone at 1 ms, 16 mV
+* at the output), which then decays through the 1 to 2 s window at fast.
+.param tone_delay=2m cm_delay=2m
 
 Vsup vdd 0 {vdd}
 Xdut inp inn outp outn vcm ibias c2 c1 c0 settle vdd 0 pemlin_channel
 .include design/pemlin_channel.spice
-.include benches/nodeset.spice
+.include benches/channel_wells.spice
 
 * The operating point needs more than the default 100 Newton iterations.
 .options method=gear itl1=1000

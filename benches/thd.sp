@@ -6,7 +6,7 @@
 Vsup vdd 0 {vdd}
 Xdut inp inn outp outn vcm ibias c2 c1 c0 settle vdd 0 pemlin_channel
 .include design/pemlin_channel.spice
-.include benches/nodeset.spice
+.include benches/channel_wells.spice
 
 * The operating point needs more than the default 100 Newton iterations.
 .options method=gear itl1=1000

@@ -6,7 +6,7 @@
 Vsup vdd 0 {vdd}
 Xdut inp inn outp outn vcm ibias c2 c1 c0 settle vdd 0 pemlin_channel
 .include design/pemlin_channel.spice
-.include benches/nodeset.spice
+.include benches/channel_wells.spice
 
 * conventional channel with its own bias current and loads
 Ibiasconv ibiasconv 0 100n

@@ -7,7 +7,7 @@ Xbias ibias vbpc vbnc vbn vdd vss pemlin_bias
 
 * amplifier and common-mode loop
 Xota xp xn outp outn cmc ibias vbpc vbnc vbn vdd vss pemlin_ota
-Xcmfb outp outn vcm cmc ibias vbn vdd vss pemlin_cmfb
+Xcmfb outp outn outp outn vcm cmc ibias vbn vdd vss pemlin_cmfb
 
 * feedback network
 Xcaps inp inn xp xn outp outn vss pemlin_caps

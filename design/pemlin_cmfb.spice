@@ -1,5 +1,5 @@
 * pemlin_cmfb: degenerated differential-difference common-mode sense
-.subckt pemlin_cmfb outp outn vcm cmc vbp vbn vdd vss
+.subckt pemlin_cmfb outp outn millerp millern vcm cmc vbp vbn vdd vss
 
 * tail gate line, weak inversion
 * The tails get their own low-overdrive line, because a vbp mirror needs 0.18 V and the tails have 0.1 V at the slow corner.
@@ -36,6 +36,9 @@ XMIRROR cmc balance vss vss sg13_hv_nmos w=20u l=10u ng=3 as=4.8p ad=4.8p ps=28.
 
 * loop compensation, common mode only
 * Equal capacitors to both outputs cancel the differential signal at cmc and split the poles of the common-mode loop.
-XCOMPP cmc outp cap_cmim w=25.8u l=25.8u
-XCOMPN cmc outn cap_cmim w=25.8u l=25.8u
+* They land on their own ports, millerp and millern, which the channel joins to outp and outn. The loop bench then
+* cuts the common-mode loop at the sense gates, its one unilateral point, with the Miller loop closed; cut at the
+* OTA output, the capacitors straddle the cut and the open loop shows two right-half-plane poles.
+XCOMPP cmc millerp cap_cmim w=25.8u l=25.8u
+XCOMPN cmc millern cap_cmim w=25.8u l=25.8u
 .ends pemlin_cmfb

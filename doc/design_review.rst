@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second set of cases was
-read against the plan later. Each row below is a case that held for the plan,
-with the failing case, its severity, the fix now in the design, and the bench or
-run that covers it. "Now" names what exists and runs in CI; "later" names what
-is still on signoff/pending.
+The plan was reviewed before any circuit existed, a second set of cases was
+read against the plan later, and the first transistor cut and the plan for the
+drawn channel were read again (C1 to C4, D1 to D5). Each row below is a case
+that held, with the failing case, its severity, the fix now in the design, and
+the bench or run that covers it. "Now" names what exists and runs in CI;
+"later" names what is still on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -109,5 +110,103 @@ is still on signoff/pending.
      - A configuration of kind analog lists pemlin_channel as a drawn cell with
        its own layout key, and the extracted rows come from that whole-channel
        netlist; the leaf configuration keeps the block checks.
-     - Later: the layout and that configuration are not built yet and stand on
-       signoff/pending.
+     - Now: signoff/pemlin_channel.toml (kind analog) runs DRC, LVS and
+       extraction of the whole drawn channel and holds its gain row on the
+       extracted netlist; signoff/pemlin.toml judges every channel row on the
+       same extraction.
+   * - C1
+     - Cut at the OTA outputs, the common-mode loop gain shows two
+       right-half-plane open-loop poles (phase +45 degrees at 1 Hz, +180 near
+       10 kHz). The Miller capacitors from cmc to the outputs straddle that cut,
+       so the open loop there is the channel with its Miller loop broken, and a
+       phase margin read modulo 360 degrees says nothing about a loss of loop
+       gain in overload.
+     - serious
+     - The compensation is kept and the cut moves: pemlin_cmfb brings its Miller
+       capacitors out on their own ports (millerp, millern), which the channel
+       joins to the outputs, and the loop bench cuts the common-mode loop at the
+       CMFB's sense gates, its one unilateral point. The loop gain there falls
+       from 91 dB at 1 Hz at -90 degrees and crosses near 30 kHz at -121 degrees
+       (tt, schematic), with no right-half-plane pole.
+     - Now: loop (stability_cm) at every corner, on the listed leaves with the
+       channel's wiring, because the probe needs a cut wire; cm_recovery
+       (project rows cm_recovery and cm_ringing) on the extracted channel at
+       every corner, a 5 uA common-mode kick into both outputs for 1 ms. A
+       10 uA kick stops ngspice at the release on the W well diodes, recorded
+       in runs/cm_recovery_kick_tt.txt.
+   * - C2
+     - ac, noise, cmrr and fhp_match ran on generated copies of the channel
+       with DC holds inside, so they would never simulate the drawn channel.
+     - serious
+     - The holds sit in benches/channel_holds.spice on the instance's inner nets
+       (xdut.sp, xdut.xp), so they hold whatever netlist signoff supplies; the
+       copies and their generator are gone. The ac deck prints the held
+       operating point per side.
+     - Now: held_bias and held_well (project rows) at every corner; a test
+       checks that every small-signal deck includes the holds and every deck
+       with the channel includes the well diodes.
+   * - C3
+     - The code trims little and not at all at slow: g0 at codes 0, 4 and 7 is
+       1.27, 1.34 and 1.48 fS at slow, where the kit's MOS shunt sets it, and
+       fHP at code 4 spans about 2 mHz to 0.26 Hz over the corners.
+     - minor
+     - None; no binding row asks more. Recorded as a goal beyond the
+       specification.
+     - Now: pr_dc prints g0 at codes 0, 4 and 7 at every corner.
+   * - C4
+     - In record the differential output sat about -16 mV off after the settle
+       release. The cause is the bench, not charge injection: the pulse ended
+       at 1 ms with the 10 Hz tone already on, so Cin stored 0.16 mV of tone,
+       which the channel then shows times 100 and lets decay with the
+       high-pass time constant through the 1 to 2 s window at fast.
+     - minor
+     - The tone and the interference in record start 1 ms after the release.
+       The release step itself, from a bench with the electrode offset but no
+       tone, is -0.002 mV at tt on the schematic.
+     - Now: release (release_step at every corner, and release_offset over 10
+       mismatch samples at tt); record (function) at every corner.
+   * - D1
+     - Once every cell has a layout key the rows simulate the extraction of the
+       GDS, so a fault patched into design/ alone moves no figure, and faults
+       aimed at rows that already fail catch nothing.
+     - serious
+     - Circuit slips go into the layout script and the schematic together
+       (build "make gds") and aim at rows that pass without them.
+     - Now: the fault tests/faults/gate_sink_doubled.patch (code-4 gate sink
+       drawn twice as wide) must fail hp_corner; the model's fault and its row
+       come with the model.
+   * - D2
+     - Listing pemlin_channel stops the run, because its schematic lacks the
+       leaves and the n-well diodes, which Magic does not extract; an element on
+       a missing inner net joins a fresh node without a word.
+     - serious
+     - The channel's [[cell]] schematic lists the six design files; the well
+       diodes, at the drawn well sizes, and the nodesets sit in
+       benches/channel_wells.spice; sp, sn, wp, wn, xpbias, xnbias, xp, xn and
+       cmc are labelled in the top cell.
+     - Now: held_bias and held_well at every corner; the wiring tests.
+   * - D3
+     - With extraction, CI could grow past 30 minutes (long records on the
+       extracted netlist, serial extraction, one extraction per fault).
+     - serious
+     - The two configurations run side by side; THD under mismatch is a make
+       target at fast (make mismatch), not a CI row; CI mismatch runs only on
+       the short release and cmrr benches.
+     - Now: the clean-clone time is stated in the README.
+   * - D4
+     - A 1 V common-mode step at the electrodes moves xp and xn out of the input
+       pair's range and leaves charge that drains through saturated
+       pseudo-resistors for hundreds of seconds.
+     - serious
+     - The recovery bench drives a common-mode current pulse into both outputs
+       instead.
+     - Now: cm_recovery at every corner.
+   * - D5
+     - Benches share no results, so R1's comparison of pr_dynamic with the
+       model needs the model bench to rerun it; the stability rows' about text
+       is locked and cannot say that loop runs on the leaves.
+     - minor
+     - The model bench reruns the 5 Hz transient of pemlin_pr (with the model);
+       the README and this table say that loop runs on the listed leaves with
+       the channel's wiring.
+     - Later: the model and its bench.

@@ -252,22 +252,57 @@ def settle_ms(time, vsup, outs, vcm, window=0.05, *, vdd_final, before=0.1):
     else:
         supply_on = _interpolate_crossing(time[i - 1], vsup[i - 1], time[i], vsup[i], threshold)
 
-    # Last exit from the window
-    span = (time >= supply_on) & (time <= before)
+    return 1e3 * (_last_exit(time, outs, vcm, window, supply_on, before) - supply_on)
+
+
+def _last_exit(time, outs, target, window, start, stop):
+    """Time in s at which every output last enters target +- window within [start, stop]."""
+    span = (time >= start) & (time <= stop)
     indices = np.flatnonzero(span)
-    errors = np.array([abs(out[indices] - vcm) for out in outs])
+    errors = np.array([abs(out[indices] - target) for out in outs])
     outside = np.flatnonzero(np.any(errors > window, axis=0))
     if outside.size == 0:
-        return 0.0
+        return float(start)
     last = outside[-1]
     if last == indices.size - 1:
-        raise MeasureError(f"outputs are not within {window:g} V of {vcm:g} V by {before:g} s")
+        raise MeasureError(f"outputs are not within {window:g} V of {target:g} V by {stop:g} s")
     j = indices[last]
     entries = [
-        _interpolate_crossing(time[j], abs(out[j] - vcm), time[j + 1], abs(out[j + 1] - vcm), window)
-        for out in outs if abs(out[j] - vcm) > window
+        _interpolate_crossing(time[j], abs(out[j] - target), time[j + 1], abs(out[j + 1] - target), window)
+        for out in outs if abs(out[j] - target) > window
     ]
-    return float(1e3 * (max(entries) - supply_on))
+    return float(max(entries))
+
+
+# Common-mode recovery
+
+def recovery_ms(time, outs, vcm, window, *, release, stop):
+    """Time from release until every output stays within vcm +- window, up to stop."""
+    time = _scale(time, "time")
+    outs = [_signal(out, time, f"output {index}") for index, out in enumerate(outs)]
+    vcm = _number(vcm, "vcm")
+    window = _number(window, "window", positive=True)
+    release = _number(release, "release")
+    stop = _number(stop, "stop")
+    if not outs:
+        raise MeasureError("no output to recover")
+    if not time[0] <= release < stop <= time[-1]:
+        raise MeasureError(f"release {release:g} s and stop {stop:g} s must lie in order within the record")
+    return 1e3 * (_last_exit(time, outs, vcm, window, release, stop) - release)
+
+
+def ripple_mv(time, v, start, stop, least_points=10):
+    """Peak-to-peak of v over [start, stop], in mV."""
+    time = _scale(time, "time")
+    v = _signal(v, time, "signal")
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not within the record")
+    inside = v[(time >= start) & (time <= stop)]
+    if inside.size < least_points:
+        raise MeasureError(f"only {inside.size} points between {start:g} and {stop:g} s")
+    return float(1e3 * (inside.max() - inside.min()))
 
 
 # Worst case

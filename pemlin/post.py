@@ -97,6 +97,17 @@ def _settle(options):
     return [(options.name, figure)]
 
 
+def _recovery(options):
+    time, vectors = _columns(_data_path(options.file), "time", (2,), "recovery")
+    outp, outn = vectors
+    common = (outp + outn) / 2
+    return [
+        (options.name, measure.recovery_ms(time, [outp, outn], options.vcm, options.window,
+                                           release=options.release, stop=options.stop)),
+        (options.ripple_name, measure.ripple_mv(time, common, options.stop - options.tail, options.stop)),
+    ]
+
+
 def _improvement(options):
     time, vectors = _columns(_data_path(options.file), "time", (2,), "improvement")
     pemlin_thd, reference_thd = (
@@ -164,6 +175,17 @@ def _parser():
     settle.add_argument("--before", type=float, default=0.1)
     settle.add_argument("--name", default="settle_ms")
     settle.set_defaults(run=_settle)
+
+    recovery = kinds.add_parser("recovery", help="common-mode recovery after a release, and the ripple left at the end")
+    recovery.add_argument("file")
+    recovery.add_argument("--vcm", type=float, default=0.6)
+    recovery.add_argument("--window", type=float, default=0.01)
+    recovery.add_argument("--release", type=float, required=True)
+    recovery.add_argument("--stop", type=float, required=True)
+    recovery.add_argument("--tail", type=float, default=0.005)
+    recovery.add_argument("--name", default="recovery_ms")
+    recovery.add_argument("--ripple-name", default="ripple_mv")
+    recovery.set_defaults(run=_recovery)
     return parser
 
 

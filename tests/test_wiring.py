@@ -1,5 +1,4 @@
-"""The loop bench's copy of the channel wiring, and the conventional channel, against the channel."""
-import importlib.util
+"""The loop bench's copy of the channel wiring, the bench includes and the conventional channel, against the channel."""
 from pathlib import Path
 
 import pytest
@@ -35,32 +34,52 @@ def rename(found, mapping):
 def test_loop_bench_wiring_equals_channel():
     channel = instances(subcircuit_body(ROOT / "design/pemlin_channel.spice", "pemlin_channel"))
     bench = instances((ROOT / "benches/loop.sp").read_text().splitlines())
-    shorted = rename(bench, {"outpdriver": "outp", "outndriver": "outn", "0": "vss"})
-    assert shorted == channel
+    shorted = rename(bench, {"outpdriver": "outp", "outndriver": "outn",
+                             "outpsense": "outp", "outnsense": "outn", "0": "vss"})
+    assert {entry for entry in shorted if entry[0] != "ddnwpsub"} == channel
 
 
-@pytest.mark.parametrize("name, held_file, channel_file", [
-    ("pemlin_channel", "benches/channel_held.spice", "design/pemlin_channel.spice"),
-    ("pemlin_channel_conv", "benches/channel_conv_held.spice", "design/pemlin_channel_conv.spice"),
-])
-def test_held_channel_is_generated_from_channel(name, held_file, channel_file):
-    spec = importlib.util.spec_from_file_location("make_held_channel", ROOT / "tools/make_held_channel.py")
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
-    assert (ROOT / held_file).read_text() == generator.held_text(name)
-    held = instances(subcircuit_body(ROOT / held_file, f"{name}_held"))
-    channel = instances(subcircuit_body(ROOT / channel_file, name))
-    assert held == channel
+def test_loop_bench_wells_equal_channel_wells():
+    include = instances((ROOT / "benches/channel_wells.spice").read_text().splitlines())
+    bench = instances((ROOT / "benches/loop.sp").read_text().splitlines())
+    inner = {(cell, tuple(node.removeprefix("xdut.") for node in nodes), parameters)
+             for cell, nodes, parameters in include}
+    assert inner == {entry for entry in bench if entry[0] == "ddnwpsub"}
+    assert len(inner) == 4
+
+
+def decks_with(cell):
+    found = []
+    for deck in sorted((ROOT / "benches").glob("*.sp")):
+        lines = deck.read_text().splitlines()
+        if any(line.split()[-1:] == [cell] for line in lines if line.upper().startswith("X")):
+            found.append((deck.name, lines))
+    return found
+
+
+def test_every_channel_deck_includes_the_wells():
+    decks = decks_with("pemlin_channel")
+    assert len(decks) >= 8
+    for name, lines in decks:
+        assert ".include benches/channel_wells.spice" in lines, name
+        assert any(line.split()[:1] == ["Xdut"] for line in lines), name
+
+
+def test_small_signal_decks_hold_the_channel():
+    for name, lines in decks_with("pemlin_channel"):
+        small_signal = ".include benches/small_signal.spice" in lines
+        assert (".include benches/channel_holds.spice" in lines) == small_signal, name
 
 
 def test_conventional_channel_differs_only_in_pseudo_resistors():
     channel = instances(subcircuit_body(ROOT / "design/pemlin_channel.spice", "pemlin_channel"))
     conventional = instances(subcircuit_body(ROOT / "design/pemlin_channel_conv.spice", "pemlin_channel_conv"))
-    own = {"pemlin_pr", "pemlin_pr_conv", "ddnwpsub"}
+    own = {"pemlin_pr", "pemlin_pr_conv", "ddnwpsub", "cparasitic"}
     assert {entry for entry in channel if entry[0] not in own} == \
         {entry for entry in conventional if entry[0] not in own}
     assert sum(entry[0] == "pemlin_pr_conv" for entry in conventional) == 2
     assert sum(entry[0] == "ddnwpsub" for entry in conventional) == 2
+    assert not any(entry[0] in {"ddnwpsub", "cparasitic"} for entry in channel)
 
 
 def test_missing_subcircuit_fails():

@@ -1,0 +1,27 @@
+* pemlin release: differential output 10 ms after the settle pulse ends, 100 mV electrode offset
+
+.include benches/fixture.spice
+.param offset=0.1 settle_on=1 settle_end=1m
+
+Vsup vdd 0 {vdd}
+Xdut inp inn outp outn vcm ibias c2 c1 c0 settle vdd 0 pemlin_channel
+.include design/pemlin_channel.spice
+.include benches/channel_wells.spice
+
+* The operating point needs more than the default 100 Newton iterations.
+.options method=gear itl1=1000
+
+.control
+save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.sp) v(xdut.sn)
+tran 50u 30m 0 50u
+let vout = v(outp) - v(outn)
+meas tran before_v find vout at=0.9m
+meas tran after_v find vout at=11m
+meas tran end_v find vout at=30m
+let release_mv = 1000*(after_v - before_v)
+let end_mv = 1000*end_v
+echo "release_mv = $&release_mv"
+echo "end_mv = $&end_mv"
+.endc
+
+.end
