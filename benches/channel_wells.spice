@@ -15,3 +15,9 @@ Xwellxn xdut.xnbias 0 ddnwpsub w=6.24u l=43.7u
 .param xstart={vdd < 1.71 ? vcm+0.57 : vdd > 1.89 ? vcm+0.34 : vcm+0.47}
 .nodeset v(xdut.wp)={vcm} v(xdut.wn)={vcm}
 .nodeset v(xdut.xpbias)={xstart} v(xdut.xnbias)={xstart}
+
+* On the extracted channel Newton fails from zero and the operating point
+* falls back to a transient one, which fails outright with a second channel in
+* the deck; starting the outputs, the OTA inputs and cmc near their levels
+* lets gmin stepping converge.
+.nodeset v(outp)={vcm} v(outn)={vcm} v(xdut.xp)={vcm} v(xdut.xn)={vcm} v(xdut.cmc)=0.47

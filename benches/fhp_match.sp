@@ -15,6 +15,7 @@ Rbiasconv ibiasconv 0 1G
 Cbiasconv ibiasconv 0 2p
 Xconv inp inn outpconv outnconv vcm ibiasconv c2 c1 c0 settle vdd 0 pemlin_channel_conv
 .include design/pemlin_channel_conv.spice
+.include benches/channel_conv_start.spice
 .include benches/channel_conv_holds.spice
 Cloadpconv outpconv 0 10p
 Cloadnconv outnconv 0 10p

@@ -4,15 +4,16 @@
 
 Vsup vdd 0 {vdd}
 
-* The channel's wiring on the listed leaves, with two cuts: each OTA output
-* reaches outp through a differential probe, and outp reaches the CMFB's sense
-* gates through a common-mode probe. A test checks that this equals
-* design/pemlin_channel.spice once the probes are shorted. The common-mode loop
-* is cut at the sense gates, its one unilateral point, so its Miller capacitors
-* (millerp, millern) stay on the outputs.
+* The channel's wiring on the listed leaves, cut at the OTA outputs: each output
+* reaches outp through a probe. The CMFB's Miller capacitors (millerp, millern)
+* stay on the driver side with the OTA, so the Miller loop is closed and the
+* common-mode loop passes the cut once. A cut at the sense gates alone is
+* bridged by the extracted coupling from millerp to the sense gate, which is
+* large against the gate's own capacitance. A test checks that this wiring
+* equals design/pemlin_channel.spice once the probes are shorted.
 Xbias ibias vbpc vbnc vbn vdd 0 pemlin_bias
 Xota xp xn outpdriver outndriver cmc ibias vbpc vbnc vbn vdd 0 pemlin_ota
-Xcmfb outpsense outnsense outp outn vcm cmc ibias vbn vdd 0 pemlin_cmfb
+Xcmfb outp outn outpdriver outndriver vcm cmc ibias vbn vdd 0 pemlin_cmfb
 Xcaps inp inn xp xn outp outn 0 pemlin_caps
 Xprp xp outn sp wp xpbias vdd 0 ibias vbn c2 c1 c0 settle pemlin_pr
 Xprn xn outp sn wn xnbias vdd 0 ibias vbn c2 c1 c0 settle pemlin_pr
@@ -29,17 +30,11 @@ Lholdxn xn outp 1e30
 .param xstart={vdd < 1.71 ? vcm+0.57 : vdd > 1.89 ? vcm+0.34 : vcm+0.47}
 .nodeset v(wp)={vcm} v(wn)={vcm} v(xpbias)={xstart} v(xnbias)={xstart}
 
-* differential probes: series voltage and shunt current on each side
+* probes: series voltage and shunt current on each side
 Vprobep outpdriver outp dc 0 ac 0
 Iprobep 0 outpdriver dc 0 ac 0
 Vproben outndriver outn dc 0 ac 0
 Iproben 0 outndriver dc 0 ac 0
-
-* common-mode probes
-Vsensep outp outpsense dc 0 ac 0
-Isensep 0 outp dc 0 ac 0
-Vsensen outn outnsense dc 0 ac 0
-Isensen 0 outn dc 0 ac 0
 
 .include benches/small_signal.spice
 
@@ -68,18 +63,20 @@ alter Iprobep ac = 0
 alter Iproben ac = 0
 
 * common-mode loop: sides driven in phase
-alter Vsensep ac = 1
-alter Vsensen ac = 1
+alter Vprobep ac = 1
+alter Vproben acphase = 0
+alter Vproben ac = 1
 ac dec 20 1 100meg
-let vx3 = v(outp)
-let iv3 = i(Vsensep)
-alter Vsensep ac = 0
-alter Vsensen ac = 0
-alter Isensep ac = 1
-alter Isensen ac = 1
+let vx3 = v(outpdriver)
+let iv3 = i(Vprobep)
+alter Vprobep ac = 0
+alter Vproben ac = 0
+alter Iprobep ac = 1
+alter Iproben acphase = 0
+alter Iproben ac = 1
 ac dec 20 1 100meg
-let vx4 = v(outp)
-let iv4 = i(Vsensep)
+let vx4 = v(outpdriver)
+let iv4 = i(Vprobep)
 let tcm = -1 / (1 - 1 / (2 * (ac3.iv3 * vx4 - ac3.vx3 * iv4) + ac3.vx3 + iv4))
 wrdata loop_cm.dat tcm
 .endc

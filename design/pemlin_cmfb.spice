@@ -36,9 +36,9 @@ XMIRROR cmc balance vss vss sg13_hv_nmos w=20u l=10u ng=3 as=4.8p ad=4.8p ps=28.
 
 * loop compensation, common mode only
 * Equal capacitors to both outputs cancel the differential signal at cmc and split the poles of the common-mode loop.
-* They land on their own ports, millerp and millern, which the channel joins to outp and outn. The loop bench then
-* cuts the common-mode loop at the sense gates, its one unilateral point, with the Miller loop closed; cut at the
-* OTA output, the capacitors straddle the cut and the open loop shows two right-half-plane poles.
+* They land on their own ports, millerp and millern, which the channel joins to outp and outn, so that the loop
+* bench can keep them with the OTA on the driver side of its cut at the OTA outputs. With them on the load side of
+* that cut the Miller loop is cut too, and the open loop shows two right-half-plane poles.
 XCOMPP cmc millerp cap_cmim w=25.8u l=25.8u
 XCOMPN cmc millern cap_cmim w=25.8u l=25.8u
 .ends pemlin_cmfb

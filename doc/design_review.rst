@@ -122,12 +122,14 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
        phase margin read modulo 360 degrees says nothing about a loss of loop
        gain in overload.
      - serious
-     - The compensation is kept and the cut moves: pemlin_cmfb brings its Miller
-       capacitors out on their own ports (millerp, millern), which the channel
-       joins to the outputs, and the loop bench cuts the common-mode loop at the
-       CMFB's sense gates, its one unilateral point. The loop gain there falls
-       from 91 dB at 1 Hz at -90 degrees and crosses near 30 kHz at -121 degrees
-       (tt, schematic), with no right-half-plane pole.
+     - The compensation is kept and the capacitors move to the driver side of
+       the cut: pemlin_cmfb brings them out on their own ports (millerp,
+       millern), which the channel joins to the outputs, and the loop bench
+       keeps them with the OTA, so the Miller loop stays closed. The loop gain
+       then starts at -90 degrees and crosses near 30 kHz with 47 to 67 degrees
+       of margin over the corners (extracted leaves), with no right-half-plane
+       pole. A cut at the sense gates was bridged by the extracted coupling from
+       millerp to the sense gate.
      - Now: loop (stability_cm) at every corner, on the listed leaves with the
        channel's wiring, because the probe needs a cut wire; cm_recovery
        (project rows cm_recovery and cm_ringing) on the extracted channel at

@@ -7,8 +7,11 @@ on the array centre; the middle column M holds the feedback units, six dummies a
 two units of each side. Inside a column the top plates are bridged on TopMetal1 and
 the bottom plates linked on Metal5. Top plates leave through the top ring to buses
 under it (inp on Metal4, inn on Metal3); bottom plates leave through the bottom ring
-(xp on Metal4, xn on Metal3). outn and outp run on Metal3 under a Metal4 vss spine
-along the middle column, so that no output wire sees a bottom plate.
+on Metal4 drops to two Metal3 tracks under it. xp takes the outer track left of the
+middle column and the inner one right of it, xn the other way round, so that the
+bottom wiring of each side is the mirror image of the other's and xp and xn see the
+same capacitance to vss and substrate. outn and outp run on Metal3 under a Metal4 vss
+spine along the middle column, so that no output wire sees a bottom plate.
 """
 import klayout.db as db
 
@@ -37,10 +40,16 @@ X0 = M5_OVER
 Y0 = PAD_STRIP + M5_OVER
 
 # buses, relative to the MIM origin of the ring row they run under
-XP_BUS = (2.0, 3.5)    # Metal4, bottom ring
-XN_BUS = (5.5, 7.0)    # Metal3, bottom ring
+OUTER_BUS = (2.0, 3.5)  # Metal3, bottom ring: xp left of the middle column, xn right of it
+INNER_BUS = (5.5, 7.0)  # Metal3, bottom ring: xn left of the middle column, xp right of it
 INN_BUS = (1.0, 2.5)   # Metal3, top ring
 INP_BUS = (4.0, 5.5)   # Metal4, top ring
+
+# track swap under the middle column: half width of the xp step, offset of the xn vias
+# CROSS_STEP trims the balance: 0.25 um more adds about 0.07 fF to xp against xn in
+# extraction, and 1.25 um leaves the two within 0.05 fF.
+CROSS_STEP = 1.25
+CROSS_JUMP = 2.5
 
 # output wires in the middle column, offset from its centre
 OUTN_DX = -1.5
@@ -246,28 +255,19 @@ def draw(drawing):
     for column in range(1, COLUMNS - 1):
         if column == MIDDLE:
             continue
-        what = kind(column, 1)
         x = centre_x(column)
+        track = bottom_track(kind(column, 1), column)
         tab_bottom = uy(1) - M5_OVER - 1.2
         shapes.box("Metal5", x - 1.0, tab_bottom, x + 1.0, uy(1))
         via_array(drawing, cell, "Via4", x - 0.85, tab_bottom + 0.15, x + 0.85, uy(1) - M5_OVER - 0.1)
-        if what == "p":
-            shapes.box("Metal4", x - 1.0, ring_bottom + XP_BUS[0], x + 1.0, uy(1) - 0.5)
-        else:
-            shapes.box("Metal4", x - 1.0, tab_bottom, x + 1.0, uy(1) - 0.5)
-            via_array(drawing, cell, "Via3", x - 0.85, tab_bottom + 0.15, x + 0.85, uy(1) - M5_OVER - 0.1)
-            shapes.box("Metal3", x - 1.0, ring_bottom + XN_BUS[0], x + 1.0, uy(1) - 0.5)
-    shapes.box("Metal4", bus_left, ring_bottom + XP_BUS[0], bus_right, ring_bottom + XP_BUS[1])
-    shapes.box("Metal3", bus_left, ring_bottom + XN_BUS[0], bus_right, ring_bottom + XN_BUS[1])
-    # xp pad from the Metal4 bus
-    x = centre_x(PAD_COLUMN["xp"])
-    via_array(drawing, cell, "Via3", x - 0.5, ring_bottom + XP_BUS[0] + 0.2, x + 0.5, ring_bottom + XP_BUS[1] - 0.2)
-    shapes.box("Metal3", x - 0.8, 0.0, x + 0.8, ring_bottom + XP_BUS[1])
-    pad(drawing, shapes, "xp", x, "bottom", 0.0)
-    # xn pad straight down from its bus
-    x = centre_x(PAD_COLUMN["xn"])
-    shapes.box("Metal3", x - 0.8, 0.0, x + 0.8, ring_bottom + XN_BUS[1])
-    pad(drawing, shapes, "xn", x, "bottom", 0.0)
+        shapes.box("Metal4", x - 1.0, ring_bottom + track[0], x + 1.0, uy(1) - 0.5)
+        via_array(drawing, cell, "Via3", x - 0.85, ring_bottom + track[0] + 0.2, x + 0.85, ring_bottom + track[1] - 0.2)
+    cross(drawing, shapes, bus_left, bus_right, ring_bottom)
+    # xp and xn pads straight down from the outer track
+    for name in ("xp", "xn"):
+        x = centre_x(PAD_COLUMN[name])
+        shapes.box("Metal3", x - 0.8, 0.0, x + 0.8, ring_bottom + OUTER_BUS[1])
+        pad(drawing, shapes, name, x, "bottom", 0.0)
 
     # vss pads near the four corners, stacked down from the ring's Metal5 in a MIM gap
     for column in (0, COLUMNS - 2):
@@ -292,6 +292,37 @@ def pad(drawing, shapes, name, x, side, edge):
         y0, y1 = edge - PAD, edge
     shapes.box("Metal3", x - PAD / 2, y0, x + PAD / 2, y1)
     drawing.label(shapes.cell, "Metal3", name, x, (y0 + y1) / 2)
+
+
+def bottom_track(what, column):
+    """The bottom-ring track that the bottom plates of a side column land on."""
+    left = column < MIDDLE
+    return OUTER_BUS if (what == "p") == left else INNER_BUS
+
+
+def cross(drawing, shapes, left, right, ring_bottom):
+    """The two bottom tracks, xp and xn exchanging them under the middle column.
+
+    xp steps from the outer to the inner track on Metal3; xn passes under that step
+    on Metal2. The swap makes the bottom wiring of xp the mirror image of that of xn.
+    """
+    cx = centre_x(MIDDLE)
+    outer = (ring_bottom + OUTER_BUS[0], ring_bottom + OUTER_BUS[1])
+    inner = (ring_bottom + INNER_BUS[0], ring_bottom + INNER_BUS[1])
+    # xp: outer left, step at the centre, inner right
+    shapes.box("Metal3", left, outer[0], cx + CROSS_STEP, outer[1])
+    shapes.box("Metal3", cx - CROSS_STEP, outer[0], cx + CROSS_STEP, inner[1])
+    shapes.box("Metal3", cx - CROSS_STEP, inner[0], right, inner[1])
+    # xn: inner left, Metal2 under the step, outer right
+    middle = (outer[1] + inner[0]) / 2
+    x0, x1 = cx - CROSS_JUMP, cx + CROSS_JUMP
+    shapes.box("Metal3", left, inner[0], x0 + 0.5, inner[1])
+    shapes.box("Metal3", x0 - 0.5, middle - 0.5, x0 + 0.5, inner[1])
+    shapes.box("Metal3", x1 - 0.5, outer[0], right, outer[1])
+    shapes.box("Metal3", x1 - 0.5, outer[0], x1 + 0.5, middle + 0.5)
+    for x in (x0, x1):
+        via_array(drawing, shapes.cell, "Via2", x - 0.3, middle - 0.3, x + 0.3, middle + 0.3)
+    shapes.box("Metal2", x0 - 0.5, middle - 0.5, x1 + 0.5, middle + 0.5)
 
 
 def jump(drawing, shapes, x, y0, y1):

@@ -4,7 +4,11 @@ The cell is mirrored about its vertical axis: the P half (foldp, topp, outp)
 lies left of the axis and the N half right of it.  From the bottom up:
 NMOS sinks in a 2 x 4 checkerboard, common-mode sinks in a 2 x 2 checkerboard
 with the NMOS cascodes, the vdd well (PMOS sources, cascodes, tail), and the
-input pair in its own well on tail with the gate bars at the top edge.
+input pair in its own well on tail with two gate lanes at the top edge.  inp
+and inn swap lanes on the axis: their lanes and pads are mirror images of each
+other, and the gate stems of one half are those of the other with A and B
+exchanged, so that both inputs see the same capacitance to tail, vss and the
+fold nodes.
 """
 
 CELL = "pemlin_ota"
@@ -373,12 +377,16 @@ INPUT_ROW = 80.8
 # parallel widths back to 300 um.
 INPUT_FINGER = 15.0
 INPUT_UNITS = 20
-WELL_TAIL = (78.1, 98.2)   # over both gate bars, so that inp and inn see the same well
+WELL_TAIL = (78.1, 98.2)   # over both gate lanes, so that inp and inn see the same well
 TAP_TAIL = 78.72
 INPUT_TAIL = 2.5
 INPUT_FOLD = {1: 7.5, -1: 12.5}   # foldn (drains of XINP), foldp (drains of XINN)
-INP_BAR = 96.4
-INN_BAR = 97.2
+# Gate lanes at the top edge.  On the left half inp takes the outer lane and inn
+# the inner one, on the right half the other way round, and the two cross once
+# on the axis, so that each net has one half of each lane and the same edge fringe.
+INNER_LANE = 96.4
+OUTER_LANE = 97.2
+CROSSING = 0.7
 INPUT_PAD = 3.0
 
 
@@ -410,7 +418,8 @@ def draw_input_pair(drawing, r):
 
     r.strap(row, tails, INPUT_ROW + INPUT_TAIL)
     r.strap(row, a_drains, INPUT_ROW + INPUT_FOLD[1])
-    r.strap(row, b_drains, INPUT_ROW + INPUT_FOLD[-1])
+    # the foldp bus spans the foldn bus, so that both cross the same A and B fingers
+    r.strap(row, b_drains, INPUT_ROW + INPUT_FOLD[-1], x0=row.strip(a_drains[0]), x1=row.strip(a_drains[-1]))
     r.extend(row, tails, tap_top)
 
     # end dummies tied to tail through the tap
@@ -419,14 +428,31 @@ def draw_input_pair(drawing, r):
     for k in (0, fingers - 1):
         r.box("Metal1", row.strip(k) - 0.08, tap_top - 0.1, row.strip(k + 1) + 0.08, dummy_y + 0.15)
 
-    # gate bars at the top edge; the B stems pass under the A bar
-    r.gates(row, a_fingers, INP_BAR, columns=3)
-    r.gates(row, b_fingers, INN_BAR, width=0.4, columns=1)
-    r.bar(row.gate(a_fingers[0])[0], row.gate(a_fingers[-1])[1], INP_BAR)
-    r.bar(row.gate(b_fingers[0])[0], row.gate(b_fingers[-1])[1], INN_BAR)
+    # gates: wide stems to the inner lane, narrow stems under it to the outer lane
+    for side, outer in ((-1, a_fingers), (1, b_fingers)):
+        half = [k for k in a_fingers + b_fingers if (sum(row.gate(k)) / 2 - AXIS) * side > 0]
+        r.gates(row, [k for k in half if k not in outer], INNER_LANE, columns=3)
+        r.gates(row, [k for k in half if k in outer], OUTER_LANE, width=0.4, columns=1)
 
+    # lanes, inp outer on the left and inner on the right
+    left, right = row.gate(1)[0], row.gate(fingers - 2)[1]
+    r.bar(left, AXIS - CROSSING, OUTER_LANE)
+    r.bar(AXIS + CROSSING, right, INNER_LANE)
+    r.bar(left, AXIS, INNER_LANE)
+    r.bar(AXIS, right, OUTER_LANE)
+
+    # crossing: inn steps out on Metal1, inp steps in over it on Metal2
+    r.vline("Metal1", AXIS, INNER_LANE, OUTER_LANE, BAR)
+    middle = (INNER_LANE + OUTER_LANE) / 2
+    r.via("Metal1", "Metal2", AXIS - CROSSING, OUTER_LANE)
+    r.via("Metal1", "Metal2", AXIS + CROSSING, INNER_LANE)
+    r.vline("Metal2", AXIS - CROSSING, middle, OUTER_LANE, TRACK)
+    r.hline("Metal2", AXIS - CROSSING, AXIS + CROSSING, middle, TRACK)
+    r.vline("Metal2", AXIS + CROSSING, INNER_LANE, middle, TRACK)
+
+    # pads above the outer lanes
     x_inp, x_inn = AXIS - INPUT_PAD, AXIS + INPUT_PAD
-    r.riser(x_inp, INP_BAR, HEIGHT, bottom_taps=[INP_BAR])
+    r.riser(x_inp, OUTER_LANE, HEIGHT, bottom_taps=[OUTER_LANE])
     r.pad("inp", x_inp, top=True)
-    r.riser(x_inn, INN_BAR, HEIGHT, bottom_taps=[INN_BAR])
+    r.riser(x_inn, OUTER_LANE, HEIGHT, bottom_taps=[OUTER_LANE])
     r.pad("inn", x_inn, top=True)

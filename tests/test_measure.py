@@ -10,6 +10,8 @@ from pemlin.measure import (
     fundamental_vpp,
     gain_db_at,
     phase_margin_deg,
+    recovery_ms,
+    ripple_mv,
     settle_ms,
     sinad_db,
     thd_db,
@@ -314,6 +316,66 @@ def test_settle_fails_on_short_record_or_low_supply():
     time, supply, fast, slow = powerup(4e-3, 6e-3)
     with pytest.raises(MeasureError, match="supply"):
         settle_ms(time, supply * 0.8, [fast, slow], 0.6, vdd_final=1.62)
+
+
+# Common-mode recovery
+
+def kicked_outputs(tau_p, tau_n, release=6e-3, stop=30e-3, lift=0.2):
+    time = np.linspace(0, stop, 30001)
+    after = np.clip(time - release, 0, None)
+    kick = lambda tau: 0.6 + np.where(time < release, lift * time / release, lift * np.exp(-after / tau))  # noqa: E731
+    return time, kick(tau_p), kick(tau_n)
+
+
+def test_recovery_of_exponentials_in_both_orders():
+    # lift * exp(-t / tau) = window at t = tau ln(lift / window)
+    expected = 1e3 * 2e-4 * math.log(0.2 / 0.01)
+    time, fast, slow = kicked_outputs(1e-4, 2e-4)
+    assert recovery_ms(time, [fast, slow], 0.6, 0.01, release=6e-3, stop=30e-3) == pytest.approx(expected, rel=1e-3)
+    assert recovery_ms(time, [slow, fast], 0.6, 0.01, release=6e-3, stop=30e-3) == pytest.approx(expected, rel=1e-3)
+    assert recovery_ms(time, [slow], 0.6, 0.02, release=6e-3, stop=30e-3) == pytest.approx(
+        1e3 * 2e-4 * math.log(10), rel=1e-3)
+
+
+def test_recovery_below_the_window_is_seen():
+    time, fast, slow = kicked_outputs(1e-4, 2e-4)
+    low = 1.2 - slow
+    assert recovery_ms(time, [fast, low], 0.6, 0.01, release=6e-3, stop=30e-3) == pytest.approx(
+        1e3 * 2e-4 * math.log(20), rel=1e-3)
+
+
+def test_recovery_of_ringing_ends_late_or_fails():
+    time, fast, slow = kicked_outputs(1e-4, 2e-4)
+    ringing = fast + 0.02 * np.sin(2 * math.pi * 2e3 * time)
+    # The record ends on a zero of the ringing, so the last entry is its last half period.
+    assert recovery_ms(time, [ringing, slow], 0.6, 0.01, release=6e-3, stop=30e-3) > 23.5
+    shifted = fast + 0.02 * np.cos(2 * math.pi * 2e3 * time)
+    with pytest.raises(MeasureError, match="not within"):
+        recovery_ms(time, [shifted, slow], 0.6, 0.01, release=6e-3, stop=30e-3)
+    assert ripple_mv(time, (ringing + slow) / 2, 25e-3, 30e-3) == pytest.approx(20.0, rel=1e-2)
+
+
+def test_recovery_rejects_a_window_outside_the_record():
+    time, fast, slow = kicked_outputs(1e-4, 2e-4)
+    with pytest.raises(MeasureError, match="within the record"):
+        recovery_ms(time, [fast], 0.6, 0.01, release=6e-3, stop=40e-3)
+    with pytest.raises(MeasureError, match="within the record"):
+        recovery_ms(time, [fast], 0.6, 0.01, release=31e-3, stop=30e-3)
+
+
+def test_ripple_of_a_known_sine():
+    time = np.linspace(0, 30e-3, 30001)
+    common = 0.6 + 0.5e-3 * np.sin(2 * math.pi * 1e3 * time)
+    assert ripple_mv(time, common, 25e-3, 30e-3) == pytest.approx(1.0, rel=1e-3)
+    assert ripple_mv(time, np.full_like(time, 0.6), 25e-3, 30e-3) == 0.0
+
+
+def test_ripple_fails_on_a_short_or_garbled_window():
+    time = np.linspace(0, 30e-3, 31)
+    with pytest.raises(MeasureError, match="only"):
+        ripple_mv(time, np.zeros_like(time), 29.5e-3, 30e-3)
+    with pytest.raises(MeasureError, match="nan"):
+        ripple_mv(time, np.full_like(time, np.nan), 0, 30e-3)
 
 
 # Worst

@@ -117,6 +117,14 @@ def test_settle_supply_follows_corner():
     assert figures(result) == {"settle_ms": pytest.approx(expected, rel=1e-3)}
 
 
+def test_recovery_and_ripple():
+    # The slower output is within 10 mV after 0.2 ms ln(20); the ripple is 1 mV peak to peak.
+    printed = figures(post("recovery", "cm_recovery.dat", "--release", "0.006", "--stop", "0.03"))
+    assert list(printed) == ["recovery_ms", "ripple_mv"]
+    assert printed["recovery_ms"] == pytest.approx(0.2 * math.log(20), abs=0.01)
+    assert printed["ripple_mv"] == pytest.approx(1.0, abs=0.01)
+
+
 def test_absolute_path_without_signoff_dir():
     printed = figures(post("margin", str(CASES / "loop_gain.dat"), signoff_dir=None))
     assert "pm_dm_deg" in printed
@@ -139,6 +147,9 @@ FAILURES = {
     "corners of a transient": ["corners", "thd_channel.dat"],
     "margin of two vectors": ["margin", "ac_channel.dat"],
     "settle of two vectors": ["settle", "thd_channel.dat"],
+    "recovery of three vectors": ["recovery", "powerup.dat", "--release", "0.01", "--stop", "0.1"],
+    "recovery without release": ["recovery", "cm_recovery.dat", "--stop", "0.03"],
+    "recovery past the record": ["recovery", "cm_recovery.dat", "--release", "0.006", "--stop", "0.05"],
     "record too short": ["thd", "thd_channel.dat", "--settle", "1.5"],
     "partial period": ["sinad", "sinad_tone.dat", "--stop", "1.55"],
     "reference outside sweep": ["corners", "ac_channel.dat", "--ref", "1e7"],

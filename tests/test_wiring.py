@@ -34,8 +34,7 @@ def rename(found, mapping):
 def test_loop_bench_wiring_equals_channel():
     channel = instances(subcircuit_body(ROOT / "design/pemlin_channel.spice", "pemlin_channel"))
     bench = instances((ROOT / "benches/loop.sp").read_text().splitlines())
-    shorted = rename(bench, {"outpdriver": "outp", "outndriver": "outn",
-                             "outpsense": "outp", "outnsense": "outn", "0": "vss"})
+    shorted = rename(bench, {"outpdriver": "outp", "outndriver": "outn", "0": "vss"})
     assert {entry for entry in shorted if entry[0] != "ddnwpsub"} == channel
 
 

@@ -107,6 +107,15 @@ def main():
     write("ac_pair.dat", ["frequency", "vout", "vout", "voutconv", "voutconv"],
           [frequency] + complex_columns(first) + complex_columns(second))
 
+    # Common-mode kick released at 6 ms: outputs 0.2 V high, back with 0.1 ms and 0.2 ms,
+    # and 0.5 mV of 1 kHz common mode left over the last 5 ms of a 30 ms record.
+    time = np.linspace(0, 30e-3, 3001)
+    after = np.clip(time - 6e-3, 0, None)
+    rest = 0.5e-3 * np.sin(2 * math.pi * 1e3 * time) * (time > 6e-3)
+    outp = 0.6 + np.where(time < 6e-3, 0.2 * time / 6e-3, 0.2 * np.exp(-after / 1e-4)) + rest
+    outn = 0.6 + np.where(time < 6e-3, 0.2 * time / 6e-3, 0.2 * np.exp(-after / 2e-4)) + rest
+    write("cm_recovery.dat", ["time", "v(outp)", "v(outn)"], [time, outp, outn])
+
 
 if __name__ == "__main__":
     main()
