@@ -8,7 +8,7 @@ GDS := build/layout/pemlin.gds
 CHANNEL_BENCHES := ac thd noise cmrr power record powerup loop release cm_recovery thd_ref fhp_match
 BLOCK_BENCHES := pr_dc pr_rest pr_dynamic ota_dc cmfb_range
 
-.PHONY: test pytest gds layout signoff typical blocks tolerance caps crossings mismatch caps_matched
+.PHONY: test pytest gds layout layout_plot signoff typical blocks tolerance caps crossings mismatch caps_matched
 
 # What CI runs: product tests, the layout, then every configuration in signoff/,
 # side by side, each into its own log.
@@ -24,6 +24,10 @@ gds:
 # DRC, LVS and extraction of the drawn channel.
 layout: gds
 	signoff run signoff/pemlin_channel.toml --only drc,lvs,pex
+
+# The top cell as a picture, doc/plots/layout.png, drawn from the GDS.
+layout_plot: gds
+	$(LAYOUT_PYTHON) tools/render_layout.py $(GDS) doc/plots/layout.png
 
 signoff:
 	@mkdir -p build; status=0; pids=""; \
@@ -77,8 +81,11 @@ crossings:
 # sample is recorded too, so the exit status of signoff sim is kept in the file.
 mismatch: gds
 	@mkdir -p runs; { echo "== signoff sim tools/mismatch.toml thd --corner fast --samples 10"; \
-	    signoff sim tools/mismatch.toml thd --corner fast --samples 10 -j 4; echo "exit $$?"; } \
-	    > runs/thd_mismatch_fast.txt 2>&1; cat runs/thd_mismatch_fast.txt
+	    signoff sim tools/mismatch.toml thd --corner fast --samples 10 -j 4; echo "exit $$?"; \
+	    echo "== thd_db of each sample, from its post.log"; \
+	    for sample in 1 2 3 4 5 6 7 8 9 10; do \
+	        echo "sample $$sample: $$(grep -h thd_db build/signoff/pemlin_mismatch.sim.thd/spec/thd/fast_sample_$$sample/post.log 2>/dev/null || echo no value)"; \
+	    done; } > runs/thd_mismatch_fast.txt 2>&1; cat runs/thd_mismatch_fast.txt
 
 # CMRR over 30 samples at tt on the schematic with capacitor mismatch off, against
 # the same run with it on, recorded in runs/.

@@ -164,7 +164,9 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
      - minor
      - The tone and the interference in record start 1 ms after the release.
        The release step itself, from a bench with the electrode offset but no
-       tone, is -0.002 mV at tt on the schematic.
+       tone, is -0.002 mV at tt on the schematic. On the extracted channel it is
+       8 to 20 mV, because S jumps towards vdd at the release; that is open as
+       settle_release on signoff/pending.
      - Now: release (release_step at every corner, and release_offset over 10
        mismatch samples at tt); record (function) at every corner.
    * - D1

@@ -15,6 +15,8 @@ spine along the middle column, so that no output wire sees a bottom plate.
 """
 import klayout.db as db
 
+from common import Regions, snap
+
 CELL = "pemlin_caps"
 
 # unit capacitor and grid
@@ -111,29 +113,12 @@ def via_array(drawing, cell, layer, x0, y0, x1, y1):
             drawing.box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def snap(value):
-    return round(value * 200) / 200
-
-
-class Array:
+class Array(Regions):
     """Shapes of the array collected as regions per layer, merged and written at the end."""
-
-    def __init__(self, drawing, cell):
-        self.drawing = drawing
-        self.cell = cell
-        self.regions = {}
-
-    def box(self, layer, x0, y0, x1, y1):
-        box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-        self.regions.setdefault(layer, db.Region()).insert(box.to_itype(self.drawing.layout.dbu))
 
     def cut(self, layer, x0, y0, x1, y1):
         box = db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)).to_itype(self.drawing.layout.dbu)
         self.regions[layer] = self.regions[layer] - db.Region(box)
-
-    def write(self):
-        for layer, region in self.regions.items():
-            self.cell.shapes(self.drawing.layer(layer)).insert(region.merged())
 
 
 def top_drop(drawing, shapes, x, row_above, to_metal, up_to):

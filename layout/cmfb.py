@@ -14,6 +14,8 @@ moving the rest.
 """
 import klayout.db as db
 
+from common import Regions, snap
+
 CELL = "pemlin_cmfb"
 HALF = "pemlin_cmfb_half"
 COMPENSATION = "pemlin_cmfb_compensation"
@@ -79,21 +81,8 @@ CAP_TOP = 18.6         # top-plate tab, above the capacitor's Metal5 edge
 VIA_PAD = 0.4
 
 
-def snap(value):
-    return round(value * 200) / 200
-
-
-class Shapes:
+class Shapes(Regions):
     """Boxes per layer, merged when written; vias drawn with their metal pads."""
-
-    def __init__(self, drawing, cell):
-        self.drawing = drawing
-        self.cell = cell
-        self.regions = {}
-
-    def box(self, layer, x0, y0, x1, y1):
-        box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-        self.regions.setdefault(layer, db.Region()).insert(box.to_itype(self.drawing.layout.dbu))
 
     def hwire(self, layer, x0, x1, y, width=TRACK):
         self.box(layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
@@ -135,11 +124,6 @@ class Shapes:
         self.box("GatPoly", x - 0.18, y - 0.18, x + 0.18, y + 0.18)
         self.cut("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08, 0.16)
         self.box("Metal1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-
-    def write(self):
-        for layer, region in self.regions.items():
-            self.cell.shapes(self.drawing.layer(layer)).insert(region.merged())
-
 
 class Mos:
     """A placed MOS PCell: Activ box, source/drain strip centres and gate fingers, in the parent's um."""

@@ -101,6 +101,28 @@ class Drawing:
         self.layout.write(path)
 
 
+def snap(value):
+    """A coordinate on the 5 nm grid, in um."""
+    return round(value * 200) / 200
+
+
+class Regions:
+    """Boxes collected as one region per layer on the 5 nm grid, merged and written at the end."""
+
+    def __init__(self, drawing, cell):
+        self.drawing = drawing
+        self.cell = cell
+        self.regions = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.regions.setdefault(layer, db.Region()).insert(box.to_itype(self.drawing.layout.dbu))
+
+    def write(self):
+        for layer, region in self.regions.items():
+            self.cell.shapes(self.drawing.layer(layer)).insert(region.merged())
+
+
 def labels(drawing, cell):
     """{name: [(metal, x, y), ...]} for every label drawn in cell itself, in the cell's um."""
     found = {}

@@ -10,7 +10,7 @@ config=tools/crossings.toml
 benches="pr_dc pr_rest pr_dynamic ota_dc cmfb_range thd"
 {
     echo "Crossings of the specification's ranges, written by tools/crossings.sh (make crossings)."
-    echo "Each block is run as signoff/pemlin.toml supplies it (schematic or extracted, as the lines say)."
+    echo "Each bench runs on the extracted cells that signoff/pemlin.toml lists with their layout (build/layout/pemlin.gds)."
     echo
     for crossing in "slow --at temp=70" "fast --at vdd=1.62" "ss_bcs" "ff_wcs"; do
         set -- $crossing

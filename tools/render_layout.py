@@ -1,4 +1,4 @@
-"""Draw a PNG of the channel's top cell from the GDS, with the kit's layer colours.
+"""Draw a PNG of the channel's top cell from the GDS, with the kit's layer colours (make layout_plot).
 
     $PYTHON_EXE tools/render_layout.py build/layout/pemlin.gds doc/plots/layout.png
 """
@@ -8,7 +8,7 @@ import sys
 import klayout.lay as lay
 
 
-def main(gds, png, width=900, height=900):
+def main(gds, png, width=700, height=700):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.max_hier()

@@ -40,10 +40,17 @@ def run(config, bench, corner):
                 figures[key] = value
     if not figures:
         sys.exit(f"{bench} with {config.name} printed no figures:\n{result.stdout}")
+    # signoff sim's last line names the netlists: configured ones are the layout keys' extractions.
+    if "Configured netlists" in result.stdout:
+        netlist = "extracted"
+    elif "Schematic of" in result.stdout:
+        netlist = "schematic"
+    else:
+        sys.exit(f"{bench} with {config.name} does not say which netlist it ran:\n{result.stdout}")
     copy = WORK / f"{name}.{bench}.{corner}"
     shutil.rmtree(copy, ignore_errors=True)
     shutil.copytree(folder, copy)
-    return figures, copy
+    return figures, copy, netlist
 
 
 def tight_config(options, deck_options, bench):
@@ -98,12 +105,12 @@ def main():
     parser.add_argument("--deck-options", default="")
     arguments = parser.parse_args()
 
-    base, base_folder = run(CONFIG, arguments.bench, arguments.corner)
+    base, base_folder, netlist = run(CONFIG, arguments.bench, arguments.corner)
     config = tight_config(arguments.options, arguments.deck_options, arguments.bench)
-    tight, tight_folder = run(config, arguments.bench, arguments.corner)
+    tight, tight_folder, _ = run(config, arguments.bench, arguments.corner)
 
     report = [
-        f"{arguments.bench} at {arguments.corner}, schematic, signoff sim",
+        f"{arguments.bench} at {arguments.corner}, {netlist}, signoff sim",
         f"tighter run: [spice] options with '{arguments.options}', deck options with '{arguments.deck_options}'",
         "",
         f"{'figure':24} {'project options':>16} {'tighter':>16}",

@@ -2,7 +2,7 @@
 
 pemlin is one fully differential, capacitively coupled biopotential amplifier channel on IHP SG13G2, for the analog front end of a wearable ECG and EEG patch. It has 40 dB of gain, a high-pass corner well below 1 Hz, less than 1% distortion at 1 Vpp differential output, and draws about 7 µW from 1.8 V.
 
-Each electrode drives a 10 pF input capacitor into a folded-cascode OTA with a weak-inversion PMOS input pair. 100 fF feedback capacitors set the gain of 100. Across each feedback capacitor sits a balanced pseudo-resistor: two PMOS devices joined source to source at a node S, whose shared gate a small floating bias holds a coded voltage below S. The gate-source voltage therefore follows the signal, and both current directions see the same structure, which keeps the element close to linear at the peaks of large ECG waves. A 3-bit code on pins sets the element's conductance, and a settle pin shorts it after power-up or an electrode-offset step. Every device is sg13_hv.
+Each electrode drives a 10 pF input capacitor into a folded-cascode OTA with a weak-inversion PMOS input pair. 100 fF feedback capacitors set the gain of 100. Across each feedback capacitor sits a balanced pseudo-resistor: two PMOS devices joined source to source at a node S, whose shared gate a small floating bias holds a coded voltage below S. The gate-source voltage therefore follows the signal, and both current directions see the same structure, which keeps the element close to linear at the peaks of large ECG waves. A 3-bit code on pins sets the element's conductance, and a settle pin shorts it after power-up or an electrode-offset step. Every device is sg13_hv, and the whole channel is drawn by one klayout.db script and signed off on its extraction.
 
 ```
               Cin 10 pF      xp                                   Cf 100 fF
@@ -24,35 +24,63 @@ In the passband v(outp) - v(outn) = +100 (v(inp) - v(inn)).
 
 ## Results
 
-Figures from `signoff run signoff/pemlin.toml`, on the schematic (no block is drawn yet), with the kit's corner models. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, worst-case passives) and fast (ff, 1.98 V, 70 C, best-case passives).
+Figures from `signoff run signoff/pemlin.toml` as CI runs it, on the netlist that Magic extracts from the drawn channel (build/layout/pemlin.gds), with the kit's corner models. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, worst-case passives) and fast (ff, 1.98 V, 70 C, best-case passives). The block benches (pr_dc, pr_rest, pr_dynamic, ota_dc, cmfb_range) run on the extracted leaves, and loop on the extracted leaves with the channel's wiring, because its probe needs a cut wire. The conventional channel in thd_ref and fhp_match stays a schematic with estimated wire loads.
 
-| row | limit | tt | slow | fast | bench | status |
-|---|---|---|---|---|---|---|
-| gain at 10 Hz | 39.5 to 40.5 dB | 39.91 | 39.93 | 39.90 | ac | met |
-| THD at 5 Hz, 1 Vpp | at most -40 dB | -75.8 | -80.3 | -56.4 | thd | met |
-| high-pass corner, code 4 | at most 0.5 Hz | 0.0066 | 0.0019 | 0.28 | ac | met |
-| low-pass corner | at least 250 Hz | 3565 | 3825 | 3167 | ac | met |
-| input noise, 0.5 to 250 Hz | at most 6 uVrms | 3.71 | 3.36 | 4.03 | noise | met |
-| CMRR at 50 Hz, worst of 30 samples | at least 55 dB | 86.5 | | | cmrr | met |
-| power at 1.8 V | at most 11 uW | 7.21 | | | power | met |
-| function: SINAD of the 10 Hz record | at least 40 dB | 70.6 | 72.1 | 43.1 | record | met |
-| function from power-up: SINAD over 1 to 2 s | at least 40 dB | 95.0 | | | powerup | met |
-| start-up, supply at 90% to outputs within 50 mV | at most 50 ms | 0.0 | 0.023 | 0.0 | powerup | met |
-| phase margin, differential loop | at least 45 deg | 90.2 | 90.2 | 90.2 | loop | met |
-| phase margin, common-mode loop | at least 45 deg | 57.6 | 65.2 | 47.0 | loop | met |
-| THD against the conventional channel (stretch) | at least 15 dB | 17.6 | | | thd_ref | met |
-| model THD against transistors | within 3 dB | | | | model | not built |
-| dynamic range (stretch) | at least 60 dB | | | | model | not built |
-| pseudo-resistor symmetry at ±0.25 V (project) | at most 10% | 9.55 | 0.38 | 36.8 | pr_dc | unmet at fast |
-| pseudo-resistor offset, no DC path (project) | ±25 mV | -0.04 | 0.59 | -0.70 | pr_rest | met |
-| DC current into a against the fundamental (project) | at most 10% | 0.36 | 9.5 | 21.4 | pr_dynamic | unmet at fast |
-| CMFB transconductance over ±0.3 V (project) | within 10% | 1.37 | 0.99 | 4.22 | cmfb_range | met |
-| OTA gain over ±0.25 V per output (project) | at least 80 dB | 88.6 | 90.4 | 85.1 | ota_dc | met |
-| conventional over pemlin high-pass corner (project) | 0.8 to 1.2 | 0.94 | | | fhp_match | met |
+| row | limit | tt | slow | fast | bench | netlist | status |
+|---|---|---|---|---|---|---|---|
+| gain at 10 Hz | 39.5 to 40.5 dB | 39.99 | 39.99 | 39.93 | ac | extracted | met |
+| THD at 5 Hz, 1 Vpp | at most -40 dB | -77.0 | -81.5 | -56.4 | thd | extracted | met |
+| high-pass corner, code 4 | at most 0.5 Hz | 0.0066 | 0.0019 | 0.27 | ac | extracted | met |
+| low-pass corner | at least 250 Hz | 3449 | 3723 | 3095 | ac | extracted | met |
+| input noise, 0.5 to 250 Hz | at most 6 uVrms | 3.47 | 3.27 | 4.10 | noise | extracted | met |
+| CMRR at 50 Hz, worst of 30 samples | at least 55 dB | 72.1 | | | cmrr | extracted | met |
+| power at 1.8 V | at most 11 uW | 7.21 | | | power | extracted | met |
+| function: SINAD of the 10 Hz record | at least 40 dB | 58.9 | 62.5 | 42.3 | record | extracted | met |
+| function from power-up: SINAD over 1 to 2 s | at least 40 dB | 57.9 | | | powerup | extracted | met |
+| start-up, supply at 90% to outputs within 50 mV | at most 50 ms | 0.021 | 0.023 | 0.0 | powerup | extracted | met |
+| phase margin, differential loop | at least 45 deg | 90.1 | 90.1 | 90.1 | loop | extracted leaves | met |
+| phase margin, common-mode loop | at least 45 deg | 58.5 | 66.6 | 47.3 | loop | extracted leaves | met |
+| THD against the conventional channel (stretch) | at least 15 dB | 19.0 | | | thd_ref | extracted and schematic | met |
+| model THD against transistors | within 3 dB | | | | model | | not built |
+| dynamic range (stretch) | at least 60 dB | | | | model | | not built |
+| pseudo-resistor symmetry at ±0.25 V (project) | at most 10% | 9.72 | 0.51 | 36.7 | pr_dc | extracted | unmet at fast |
+| pseudo-resistor offset, no DC path (project) | ±25 mV | 0.26 | -0.73 | -0.27 | pr_rest | extracted | met |
+| DC current into a against the fundamental (project) | at most 10% | 6.37 | 4.65 | 10.6 | pr_dynamic | extracted | unmet at fast |
+| CMFB transconductance over ±0.3 V (project) | within 10% | 1.37 | 0.99 | 4.22 | cmfb_range | extracted | met |
+| OTA gain over ±0.25 V per output (project) | at least 80 dB | 88.6 | 90.4 | 85.3 | ota_dc | extracted | met |
+| conventional over pemlin high-pass corner (project) | 0.8 to 1.2 | 0.95 | | | fhp_match | extracted and schematic | met |
+| V(X) - V(S) at the held operating point (project) | 0.2 to 0.8 V | 0.47 | 0.57 | 0.34 | ac | extracted | met |
+| V(W) - V(S) at the held operating point (project) | ±50 mV | 0.14 | 0.76 | -0.40 | ac | extracted | met |
+| output step at the settle release (project) | ±20 mV | 14.5 | 8.4 | 19.8 | release | extracted | met |
+| release step, worst of 10 samples (project) | ±20 mV | 19.4 | | | release | extracted | met |
+| common-mode recovery after a 5 uA kick (project) | at most 2 ms | 0.041 | 0.035 | 0.048 | cm_recovery | extracted | met |
+| common-mode ripple left after the kick (project) | at most 1 mV | 3e-5 | 7e-6 | 2e-5 | cm_recovery | extracted | met |
 
-The outputs follow vcm up the supply ramp, so start-up ends within a few tens of microseconds of the supply reaching 90%. At slow and typical the pair's conductance is close to the kit's fixed 1e-15 S MOS shunt, so the high-pass corners there describe the device model as much as the device. The thd deck runs at ngspice's default reltol; runs/thd_tolerance_CORNER.txt shows its figure moving by less than 0.1 dB with reltol ten times tighter, and runs/pr_dc_tolerance_tt.txt shows pr_dc's figures and I-V tables moving by less than 0.1% with gmin and abstol ten times lower.
+`signoff run signoff/pemlin_channel.toml` judges the drawn channel alone: zero DRC errors, an LVS match of the whole channel against its six design files, and the gain row on the extraction (39.93 to 39.99 dB). Both configurations hold a planted fault, listed below, which they must catch.
 
-Rows marked unmet stand in signoff/pending with their best figure, as do the parts not built yet: the layout and its extraction, the model and its two rows, the planted faults, the crossing runs and the analog configuration of the drawn core.
+Rows marked unmet stand in signoff/pending with their best figure, as do the parts not built yet: the model with its two rows and its fault, and the datasheet. At slow and typical the pair's conductance is close to the kit's fixed 1e-15 S MOS shunt, so the high-pass corners there describe the device model as much as the device, and the code trims little at slow (pr_dc prints the conductance at codes 0, 4 and 7 at every corner).
+
+Runs outside CI, on the extracted cells, are recorded in runs/ with the command that made them. At the crossings of the ranges (ss at 1.62 V and 70 C; ff at 1.62 V and 70 C; ss with best-case and ff with worst-case passives) every block bench and thd meet their rows except pr_symmetry and pr_rectification, which miss at both 70 C crossings (64.6% and 21.4% at ss, 1.62 V, 70 C) as at the fast corner (runs/crossings.txt). THD at 5 Hz over 10 mismatch samples at fast ranges from -57.2 to -53.9 dB, and one sample stops at the settle release on the W well diode (runs/thd_mismatch_fast.txt). thd moves by less than 0.1 dB at every corner and pr_dc's figures by less than 0.2% with tighter tolerances (runs/*_tolerance_*.txt). With capacitor mismatch off, the schematic's worst CMRR of 30 samples rises from 86.6 to 108.7 dB, so the capacitors, not the OTA, set its share (runs/cmrr_caps_matched_tt.txt).
+
+Two weaknesses are known and written down. The junction leakage of the p+ diffusions on a at 70 C makes the pair one-sided at the fast corner (doc/failures/pr_junction_leakage.md). On the extracted channel the shared source node S jumps towards vdd when settle falls, because the follower's gate couples S to X far more than to anything fixed, so the output restarts 8 to 20 mV off and, at the fast corner, drifts back through the record's window, which holds function to 42.3 dB there (doc/failures/settle_release_source_jump.md).
+
+## Layout
+
+layout/pemlin_layout.py (run by `make gds`) draws every leaf with the kit's PCells or by hand, one module a block, and layout/channel.py places and wires them in the top cell pemlin_channel. The capacitor array sits on top, the two pseudo-resistors on either side of the OTA below it, mirrored about the channel's axis with a (the OTA input) towards the OTA, and the CMFB and bias at the bottom. Each leaf brings its ports to Metal3 pads on its top or bottom edge; the top cell drops Metal3 stubs into the channels between the rows, runs each net on its own Metal4 track and climbs Metal3 risers in the side margins.
+
+![layout of pemlin_channel](doc/plots/layout.png)
+
+The picture is drawn from the GDS by tools/render_layout.py (`make layout_plot`).
+
+| cell | size (um) | layout |
+|---|---|---|
+| pemlin_caps | 177.3 x 190.8 | 17 x 16 grid of 8.11 um cap_cmim units, Cin of both sides in a common-centroid column pattern, Cf units symmetric about the centre, a ring of dummies on vss; xp and xn buses alike on Metal3, crossing once under the middle column |
+| pemlin_ota | 112.0 x 98.2 | input pair in one well on tail, A B B A order with dummies at both ends; both halves mirrored about the cell's axis; input lanes crossing once on the axis |
+| pemlin_pr | 46.1 x 49.9 | the pair in one Activ strip mirrored about S; W well 3.09 x 43.52 um, X well 6.24 x 43.70 um |
+| pemlin_cmfb | 155.2 x 84.5 | two mirrored halves, each with its tails, degenerated pair and rhigh bank; Miller capacitors at one edge |
+| pemlin_bias | 60.6 x 9.3 | the three PMOS with gates on ibias alike, side by side |
+
+The extraction gives xp and xn within 2.2 fF of each other (466.5 and 468.8 fF), 0.9 fF from each output to the input it feeds back to beside Cf itself, and at most 0.12 fF from an output to the other input. C_S is 2.81 fF, of which 2.17 fF is to X, which follows S.
 
 ## Pins
 
@@ -66,37 +94,61 @@ Rows marked unmet stand in signoff/pending with their best figure, as do the par
 | settle | in | high closes the fast-settle switches across each pseudo-resistor |
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
 
-Hold settle high for at least 20 ms after power-up and after any electrode-offset step. With settle low the input nodes recharge only through the pseudo-resistors' femtoamperes, which takes minutes.
+Hold settle high for at least 20 ms after power-up and after any electrode-offset step. With settle low the input nodes recharge only through the pseudo-resistors' femtoamperes, which takes minutes. The output restarts from the input's value at the moment settle falls, so a signal present then appears as an offset that decays with the high-pass time constant.
 
 ## Using it
 
 ```
-.ci/run          # install the Python packages, then make test
-make test        # pytest, then signoff run on every configuration in signoff/
+.ci/run          # install the Python packages, check the tools, then make test
+make test        # pytest, the GDS, then signoff run on both configurations side by side
 ```
 
-Other targets: `make typical` runs every channel bench at the typical corner and prints its figures, `make blocks` does the same for the block benches, `make tolerance` repeats pr_dc with gmin and abstol ten times lower and thd with reltol ten times tighter and writes the comparison to runs/, `make caps` and `make held` regenerate the generated netlists.
+On a clean clone with an empty HOME, .ci/run took 12 minutes on this machine's 8 cores; the whole-channel configuration takes under a minute and signoff/pemlin.toml about 10.
+
+| target | what it does |
+|---|---|
+| make gds | draws build/layout/pemlin.gds |
+| make layout | the GDS, then DRC, LVS and extraction of the drawn channel |
+| make layout_plot | doc/plots/layout.png from the GDS |
+| make typical, make blocks | every channel bench or block bench at tt, with its figures |
+| make crossings | block benches and thd at ss, 1.62 V, 70 C; ff, 1.62 V, 70 C; ss with best-case and ff with worst-case passives, into runs/crossings.txt |
+| make mismatch | thd at fast over 10 mismatch samples, into runs/thd_mismatch_fast.txt |
+| make caps_matched | cmrr over 30 samples on the schematic with and without capacitor mismatch, into runs/cmrr_caps_matched_tt.txt |
+| make tolerance | pr_dc with gmin and abstol ten times lower and thd with reltol ten times tighter, into runs/ |
+| make caps | regenerates design/pemlin_caps.spice |
 
 | folder | contents |
 |---|---|
 | design/ | one SPICE subcircuit per block, and the two channel top levels |
-| benches/ | ngspice decks, the bench fixture and the generated held channels |
-| pemlin/ | THD, SINAD, corner-frequency and phase-margin extraction for the benches' post scripts |
-| signoff/ | the configuration, the specification's limits and the pending list |
-| doc/ | design review and notes on design failures |
+| layout/ | the layout script, one module per block and the top cell |
+| benches/ | ngspice decks, the bench fixture and the channel includes |
+| pemlin/ | THD, SINAD, corner-frequency, phase-margin, settling and recovery extraction for the benches' post scripts |
+| signoff/ | the two configurations, the specification's limits and the pending list |
+| tests/ | pytest cases, their generated inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | design review, notes on design failures and plots |
 | runs/ | recorded runs too long or too special for CI |
-| tools/ | generators and the tolerance run |
+| tools/ | generators, recorded-run scripts and their configurations |
+
+## Planted faults
+
+| fault | configuration | must fail |
+|---|---|---|
+| tests/faults/gate_sink_doubled.patch: the code-4 gate sink drawn at 8 um instead of 4 um, in the schematic and the layout script alike | signoff/pemlin.toml | hp_corner (fHP at fast rises far past 0.5 Hz) |
+| tests/faults/caps_row_link.patch: the capacitor array's side columns joined from row 2, so one unit a column is left off | signoff/pemlin_channel.toml | lvs |
 
 ## Tools
 
 - signoff, the project's sign-off. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
-- ngspice 45 with the OSDI models of the kit.
+- ngspice 45 with the OSDI models of the kit, and Magic, Netgen and KLayout, which signoff runs for extraction, LVS and DRC.
 - The IHP SG13G2 open PDK under $PDK_ROOT (default /opt/pdk).
+- The kit's Python ($PYTHON_EXE, default /opt/eda/bin/python3) with the klayout module, for the layout script.
 - Python 3.11 with numpy, scipy, pytest and matplotlib at the versions in requirements.txt. scipy is pinned to 1.17.1 because 1.18 needs Python 3.12.
 - make.
 
 ## Simulation notes
 
-The pseudo-resistor carries femtoamperes, so gmin and abstol are 1e-18 in signoff/pemlin.toml. With the settle switches open, ngspice cannot resolve the femtoampere balance that sets S and the OTA inputs, so the small-signal benches (ac, noise, cmrr, loop, fhp_match) run on held copies of the channel (benches/channel_held.spice and benches/channel_conv_held.spice, generated by tools/make_held_channel.py). These add 1e30 H inductors from each S to its OTA input and from each OTA input to the opposite output, which give the DC state that a settle pulse leaves and carry no signal above 1 µHz. Transient benches use the plain channel, start with settle high and release it at 1 ms (20 ms in powerup). doc/failures/channel_operating_point.md has the details.
+The pseudo-resistor carries femtoamperes, so gmin and abstol are 1e-18 in both configurations. With the settle switches open, ngspice cannot resolve the femtoampere balance that sets S and the OTA inputs, so the small-signal benches (ac, noise, cmrr, fhp_match) include benches/channel_holds.spice, which puts 1e30 H inductors from each S to its OTA input and from each OTA input to the opposite output on the inner nets of the instance (xdut.sp, xdut.xp). They give the DC state that a settle pulse leaves, carry no signal above 1 uHz, and hold whatever netlist signoff supplies. Transient benches start with settle high and release it at 1 ms (20 ms in powerup). Magic extracts no n-well diode, so every deck with the channel includes benches/channel_wells.spice, with the W and X well diodes at their drawn sizes and the nodesets that let the operating point converge on the extraction; the ac bench prints the held operating point, so that an element on a lost inner net fails a row. doc/failures/channel_operating_point.md has the details.
+
+The loop bench cuts both loops at the OTA outputs with the CMFB's Miller capacitors on the driver side, so that the Miller loop stays closed (doc/failures/common_mode_loop_cut.md).
 
 pemlin has no logic, so no logic bench, flow or logic fault applies.
