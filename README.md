@@ -103,7 +103,7 @@ Hold settle high for at least 20 ms after power-up and after any electrode-offse
 make test        # pytest, the GDS, then signoff run on both configurations side by side
 ```
 
-On a clean clone with an empty HOME, .ci/run took 12 minutes on this machine's 8 cores; the whole-channel configuration takes under a minute and signoff/pemlin.toml about 10.
+On a clean clone with an empty HOME, .ci/run took 292 s on this machine's 8 cores, with the two configurations side by side: signoff/pemlin.toml spends 275 s on its rows, and signoff/pemlin_channel.toml under 30 s on DRC, LVS, extraction, its row and its fault.
 
 | target | what it does |
 |---|---|
