@@ -49,7 +49,7 @@ LEFT_RISERS = {"outn", "vss", "vcm", "ibias", "c2", "c1", "c0", "settle"}
 class Placed:
     """One leaf instance: its name, transform and pads in top-cell um."""
 
-    def __init__(self, drawing, top, name, leaf, x, y, rotation=0, mirror=False):
+    def __init__(self, drawing, name, leaf, x, y, rotation=0, mirror=False):
         self.name = name
         self.leaf = leaf
         self.transform = db.DCplxTrans(1.0, rotation, mirror, x, y)
@@ -79,7 +79,6 @@ class Channel:
         self.name = name
         self.bottom = bottom
         self.top = top
-        self.tracks = {}
 
     def __repr__(self):
         return f"Channel({self.name}, {self.bottom:.2f}..{self.top:.2f})"
@@ -161,7 +160,7 @@ def draw(drawing, leaves):
     for step in range(41):
         offset = (step + 1) // 2 * 0.5 * (1 if step % 2 else -1)
         try:
-            placed, channels, pins, local, risers, tracks = plan(drawing, top, leaves, offset)
+            placed, channels, pins, local, risers, tracks = plan(drawing, leaves, offset)
         except CrossingError as error:
             failures.append(str(error))
             continue
@@ -170,8 +169,8 @@ def draw(drawing, leaves):
     raise RuntimeError("no bottom-row offset up to 10 um routes the channel: " + "; ".join(failures[-3:]))
 
 
-def plan(drawing, top, leaves, offset):
-
+def plan(drawing, leaves, offset):
+    """Placements, channels, pins, risers and track order, or CrossingError."""
     ota_box = leaves["pemlin_ota"].dbbox()
     pr_box = leaves["pemlin_pr"].dbbox()
     caps_box = leaves["pemlin_caps"].dbbox()
@@ -201,19 +200,19 @@ def plan(drawing, top, leaves, offset):
     pr_y = middle_top - pr_box.height()
 
     placed = {
-        "ota": Placed(drawing, top, "ota", leaves["pemlin_ota"], ota_x - ota_box.left, middle_bottom - ota_box.bottom),
-        "prp": Placed(drawing, top, "prp", leaves["pemlin_pr"], prp_right + pr_box.left, pr_y - pr_box.bottom,
+        "ota": Placed(drawing, "ota", leaves["pemlin_ota"], ota_x - ota_box.left, middle_bottom - ota_box.bottom),
+        "prp": Placed(drawing, "prp", leaves["pemlin_pr"], prp_right + pr_box.left, pr_y - pr_box.bottom,
                       rotation=180, mirror=True),
-        "prn": Placed(drawing, top, "prn", leaves["pemlin_pr"], prn_x - pr_box.left, pr_y - pr_box.bottom),
-        "caps": Placed(drawing, top, "caps", leaves["pemlin_caps"], axis - caps_box.center().x,
+        "prn": Placed(drawing, "prn", leaves["pemlin_pr"], prn_x - pr_box.left, pr_y - pr_box.bottom),
+        "caps": Placed(drawing, "caps", leaves["pemlin_caps"], axis - caps_box.center().x,
                        caps_bottom - caps_box.bottom),
     }
     row_left = prp_right - pr_box.width() + offset
     row_c_top = bottom_row + row_c_height
-    placed["cmfb"] = Placed(drawing, top, "cmfb", leaves["pemlin_cmfb"], row_left - cmfb_box.left,
+    placed["cmfb"] = Placed(drawing, "cmfb", leaves["pemlin_cmfb"], row_left - cmfb_box.left,
                             row_c_top - cmfb_box.top)
     bias_x = row_left + cmfb_box.width() + ROW_GAP
-    placed["bias"] = Placed(drawing, top, "bias", leaves["pemlin_bias"], bias_x + bias_box.right,
+    placed["bias"] = Placed(drawing, "bias", leaves["pemlin_bias"], bias_x + bias_box.right,
                             row_c_top + bias_box.bottom, rotation=180)
 
     channels = {
