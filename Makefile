@@ -8,7 +8,8 @@ GDS := build/layout/pemlin.gds
 CHANNEL_BENCHES := ac thd noise cmrr power record powerup loop release cm_recovery thd_ref fhp_match
 BLOCK_BENCHES := pr_dc pr_rest pr_dynamic ota_dc cmfb_range
 
-.PHONY: test pytest gds layout layout_plot signoff typical blocks tolerance caps crossings mismatch caps_matched
+.PHONY: test pytest gds layout layout_plot signoff typical corners blocks model records tolerance caps crossings mismatch \
+	caps_matched datasheet_runs thd_points datasheet
 
 # What CI runs: product tests, the layout, then every configuration in signoff/,
 # side by side, each into its own log.
@@ -55,6 +56,49 @@ typical:
 	    tail -n +3 build/signoff/pemlin.sim.$$bench/spec/table.md; \
 	done
 
+# Every channel bench at the slow and fast corners, then the results table.
+corners:
+	@mkdir -p build; touch build/corners.stamp; \
+	for corner in slow fast; do \
+	    for bench in $(CHANNEL_BENCHES); do \
+	        signoff sim $(CONFIG) $$bench --corner $$corner --out build/corners_$$corner.$$bench >/dev/null; \
+	        test build/corners_$$corner.$$bench/spec/table.md -nt build/corners.stamp || \
+	            { echo "$$bench at $$corner left no table"; exit 1; }; \
+	    done; \
+	done; \
+	head -2 build/corners_slow.ac/spec/table.md; \
+	for corner in slow fast; do \
+	    for bench in $(CHANNEL_BENCHES); do \
+	        tail -n +3 build/corners_$$corner.$$bench/spec/table.md; \
+	    done; \
+	done
+
+# The model bench at every corner (block runs, fit, the model's figures and its
+# comparisons), side by side, recorded in runs/model_CORNER.txt.
+model: gds
+	@mkdir -p runs; \
+	for corner in tt slow fast; do \
+	    { echo "== signoff sim $(CONFIG) model --corner $$corner"; \
+	      signoff sim $(CONFIG) model --corner $$corner --out build/model_$$corner; echo "exit $$?"; \
+	      echo "== printed by pemlin.model_bench"; cat build/model_$$corner/spec/model/$$corner/command.log; \
+	    } > runs/model_$$corner.txt 2>&1 & \
+	done; wait; cat runs/model_tt.txt runs/model_slow.txt runs/model_fast.txt
+
+# The model's long records at every corner (THD and SINAD against amplitude,
+# offset-step recovery, baseline under one-sided pulses), recorded in runs/.
+records: gds
+	@mkdir -p runs; \
+	for corner in tt slow fast; do \
+	    { echo "== signoff sim tools/records.toml records --corner $$corner"; \
+	      signoff sim tools/records.toml records --corner $$corner --out build/records_$$corner; echo "exit $$?"; \
+	      echo "== records.txt"; cat build/records_$$corner/spec/records/$$corner/records.txt; \
+	    } > runs/records_$$corner.txt 2>&1 & \
+	done; wait; \
+	{ echo "# written by make records from the model at each corner"; \
+	  head -1 build/records_tt/spec/records/tt/records.csv; \
+	  for corner in tt slow fast; do tail -n +2 build/records_$$corner/spec/records/$$corner/records.csv; done; \
+	} > runs/thd_amplitude_model.csv; cat runs/records_tt.txt runs/records_slow.txt runs/records_fast.txt
+
 # Every block bench at the typical corner, with what each prints.
 blocks:
 	@mkdir -p build; touch build/blocks.stamp; \
@@ -91,6 +135,21 @@ mismatch: gds
 # the same run with it on, recorded in runs/.
 caps_matched:
 	tools/caps_matched.sh
+
+# Runs behind the datasheet's plots at tt, slow and fast: ac, fhp_code, noise,
+# noise_density and cm_recovery, into build/datasheet/, figures in runs/datasheet_runs.txt.
+datasheet_runs: gds
+	python3 tools/datasheet_runs.py curves
+
+# THD at 5 Hz against output amplitude from thd_ref at four amplitudes and three
+# corners, into runs/thd_amplitude_transistor.csv and .txt; several minutes.
+thd_points: gds
+	python3 tools/datasheet_runs.py thd
+
+# The datasheet's plots in doc/plots/ from build/datasheet/ and runs/; make
+# datasheet_runs and make records write what it reads.
+datasheet:
+	python3 tools/datasheet.py
 
 # Regenerate the capacitor array.
 caps:

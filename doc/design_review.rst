@@ -28,9 +28,10 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
        W, a low-impedance copy of S. Target C_S of 2 fF or less.
      - Now: pr_dynamic at every corner (5 Hz sine and one-sided pulses, DC and
        harmonics of the current into a, lag of S), with the project row
-       pr_rectification, unmet at fast; pr_dc's C_S estimate. Later: the
-       comparison with the model, the model's baseline-shift record,
-       model_thd, and C_S after extraction.
+       pr_rectification, unmet at fast; pr_dc's C_S estimate; the model
+       bench's comparison with pr_dynamic at tt and fast (model_rectified,
+       model_third) and its C_S on the extracted pemlin_pr (model_cs);
+       model_thd at every corner; the baseline record of make records.
    * - R2
      - A model that takes the OTA from .ac alone misses the OTA's own THD term,
        which dominates at typical and slow, so model and transistors differ by
@@ -42,7 +43,8 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
        figure must move less than 1 dB with reltol ten times tighter.
      - Now: ota_dc prints the OTA's gain over the swing at every corner
        (ota_gain_swing); the tolerance runs of thd at tt, slow and fast are
-       recorded in runs/. Later: model_thd and dynamic_range.
+       recorded in runs/; model_thd and dynamic_range from the model bench,
+       whose OTA is its static transfer from a DC sweep with the CMFB and bias.
    * - R3
      - A well on S leaks 130 to 280 fA at 70 C, all of it through device b. S
        sits 80 to 190 mV below the output, the pair turns one-sided, and THD at
@@ -52,10 +54,10 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
        carries the kit's n-well-to-substrate diode at the estimated well area
        and perimeter on W and X.
      - Now: pr_dc at every corner (pr_symmetry, currents into a at +0.25 and
-       -0.25 V within 10%, unmet at every corner), pr_rest (pr_offset, DC
-       difference of b and a below Vt), thd and ac at the fast corner. Later:
-       the crossing run at ss, 1.62 V, 70 C, recorded before the corners are
-       closed.
+       -0.25 V within 10%, unmet at fast), pr_rest (pr_offset, DC difference
+       of b and a below Vt), thd and ac at the fast corner; the crossing run at
+       ss, 1.62 V, 70 C in runs/crossings.txt, where pr_symmetry and
+       pr_rectification miss as at fast.
    * - R4
      - With the tone on from the start, both outputs swing 125 mV, so "within
        50 mV of vcm" never holds and the power-up bench gives no settle time.
@@ -71,7 +73,9 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
      - The model carries the shunt as a known term. The datasheet marks
        slow-corner fHP as limited by the device model.
      - Now: pr_dc prints the conductance at codes 0, 4 and 7 at every corner;
-       where codes 0 and 7 coincide, the shunt dominates. Later: the model fit.
+       where codes 0 and 7 coincide, the shunt dominates; the model bench
+       carries the settle switch's shunt as its own term and prints its share
+       of the fitted conductance (98% at slow).
    * - R6
      - The tail's output conductance times the mismatch of the CMFB-controlled
        sinks returns common mode as differential. With 20 um2 sinks this gives
@@ -79,8 +83,9 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
      - minor
      - The CMFB-controlled devices are 100 um2 or more, and the tail is
        cascoded or given 0.25 V.
-     - Now: cmrr, worst of 30 mismatch samples at tt. Later: a recorded run
-       with capacitor mismatch off to show the OTA's share.
+     - Now: cmrr, worst of 30 mismatch samples at tt; the run with capacitor
+       mismatch off in runs/cmrr_caps_matched_tt.txt (108.7 dB against
+       86.6 dB on the schematic), so the capacitors set the figure.
    * - R7
      - At matched small-signal fHP the conventional channel self-biases and
        cancels its even harmonics, so in a steady 5 Hz sine it is only about
@@ -89,7 +94,8 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
      - None to the requirement. The stretch row stays and may print unmet; the
        datasheet compares the channels with large one-sided waves and offset
        steps, where the technique matters.
-     - Now: thd_ref at tt. Later: the model's records for both channels.
+     - Now: thd_ref at tt; the model's records for both channels (make
+       records, runs/records_CORNER.txt).
    * - S1
      - In the plan's floating bias the follower and the diode both run from X to
        G, so the net current into X, G and W together is the vdd source less
@@ -177,8 +183,9 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
      - Circuit slips go into the layout script and the schematic together
        (build "make gds") and aim at rows that pass without them.
      - Now: the fault tests/faults/gate_sink_doubled.patch (code-4 gate sink
-       drawn twice as wide) must fail hp_corner; the model's fault and its row
-       come with the model.
+       drawn twice as wide) must fail hp_corner; the fault
+       tests/faults/follower_well_supply.patch (the floating bias's well on vdd,
+       build "make layout") must fail model_cs, a figure of the model's fit.
    * - D2
      - Listing pemlin_channel stops the run, because its schematic lacks the
        leaves and the n-well diodes, which Magic does not extract; an element on
@@ -213,4 +220,5 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
      - The model bench reruns the 5 Hz transient of pemlin_pr (with the model);
        the README and this table say that loop runs on the listed leaves with
        the channel's wiring.
-     - Later: the model and its bench.
+     - Now: the model bench, with model_rectified and model_third at tt and
+       fast.

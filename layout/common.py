@@ -1,9 +1,18 @@
 """Drawing helpers shared by the pemlin layout: kit PCells, layers, wires and labels."""
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 _KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [_KIT_PYTHON, os.path.join(_KIT_PYTHON, "pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes its preprocessed modules under fixed names in
+# the temp folder and removes them, so two layout runs at once (the planted
+# faults' builds) break each other. Each run gets a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pemlin_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev

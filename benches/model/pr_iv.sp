@@ -1,0 +1,106 @@
+* model block run: pemlin_pr at code 4 with S as a port, each half swept against S
+
+.include benches/pr_fixture.spice
+
+Vs s 0 {vcm} ac 0
+Va a 0 {vcm} ac 0
+Vb b 0 {vcm} ac 0
+Xdut a b s xdut_w xdut_x vdd 0 vbp vbn c2 c1 c0 settle pemlin_pr
+Xdutwellw xdut_w 0 ddnwpsub w=3.09u l=43.52u
+Xdutwellx xdut_x 0 ddnwpsub w=6.24u l=43.7u
+
+* Start the floating nodes near their operating points
+.nodeset v(xdut_x)={vcm+0.5} v(xdut.g)={vcm} v(xdut_w)={vcm}
+.nodeset v(xdut.drain)={vcm+0.35} v(xdut.level)={vcm-0.2}
+
+* The operating point needs more than the default 100 Newton iterations.
+.options itl1=1000
+
+.control
+set wr_singlescale
+set wr_vecnames
+let common = @vs[dc]
+let below = 1.3
+let above = 0.6
+let step = 2.5m
+
+* One level of S a file pair; each half swept with the other terminal on S
+let index = 0
+foreach level 0.25 0.35 0.45 0.55 0.6 0.65 0.75 0.85 0.95 1.05 1.15 1.25 1.35 1.45 1.55 1.75
+  alter vs dc = $level
+  alter va dc = $level
+  alter vb dc = $level
+  let low = $level - below
+  let high = $level + above
+
+  dc va $&low $&high $&step
+  let v = v(a) - v(s)
+  let terminal = -i(va)
+  let other = -i(vb)
+  let source = i(vs)
+  wrdata pr_iv_a{$&index}.dat v terminal other source
+  destroy
+  alter va dc = $level
+
+  dc vb $&low $&high $&step
+  let v = v(b) - v(s)
+  let terminal = -i(vb)
+  let other = -i(va)
+  let source = i(vs)
+  wrdata pr_iv_b{$&index}.dat v terminal other source
+  destroy
+  alter vb dc = $level
+
+  echo "level{$&index} = $level"
+  let index = index + 1
+end
+echo "levels = $&index"
+
+* C_S against S with both terminals on vcm, as after the settle release; C_S
+* changes by a hundred times where the follower leaves its range, so the
+* grid is finer than the sweeps'.
+alter va dc = common
+alter vb dc = common
+let count = 0
+foreach level 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1 1.05 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5 1.55 1.6 1.65 1.7 1.75
+  alter vs dc = $level
+  alter @vs[acmag] = 1
+  ac lin 1 5 5
+  let c_level = imag(-i(vs))/(2*pi*5)
+  echo "c_level{$&count} = $level"
+  echo "c_ss_level{$&count} = $&c_level"
+  alter @vs[acmag] = 0
+  destroy
+  let count = count + 1
+end
+echo "c_levels = $&count"
+echo "common = $&common"
+
+* Admittances at 5 Hz with S held on vcm, one port driven at a time; each
+* y_XY is the current into port X per volt on port Y.
+alter vs dc = common
+alter va dc = common
+alter vb dc = common
+foreach port a b s
+  alter @v{$port}[acmag] = 1
+  ac lin 1 5 5
+  let y_a = -i(va)
+  let y_b = -i(vb)
+  let y_s = -i(vs)
+  let g_a = real(y_a)
+  let g_b = real(y_b)
+  let g_s = real(y_s)
+  let c_a = imag(y_a)/(2*pi*5)
+  let c_b = imag(y_b)/(2*pi*5)
+  let c_s = imag(y_s)/(2*pi*5)
+  echo "g_a$port = $&g_a"
+  echo "g_b$port = $&g_b"
+  echo "g_s$port = $&g_s"
+  echo "c_a$port = $&c_a"
+  echo "c_b$port = $&c_b"
+  echo "c_s$port = $&c_s"
+  alter @v{$port}[acmag] = 0
+  destroy
+end
+.endc
+.end

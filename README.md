@@ -41,8 +41,12 @@ Figures from `signoff run signoff/pemlin.toml` as CI runs it, on the netlist tha
 | phase margin, differential loop | at least 45 deg | 90.1 | 90.1 | 90.1 | loop | extracted leaves | met |
 | phase margin, common-mode loop | at least 45 deg | 58.5 | 66.6 | 47.3 | loop | extracted leaves | met |
 | THD against the conventional channel (stretch) | at least 15 dB | 19.0 | | | thd_ref | extracted and schematic | met |
-| model THD against transistors | within 3 dB | | | | model | | not built |
-| dynamic range (stretch) | at least 60 dB | | | | model | | not built |
+| model THD against transistors | within 3 dB | 1.54 | 1.80 | 0.24 | model | model and extracted | met |
+| dynamic range (stretch) | at least 60 dB | 64.1 | 64.6 | 62.1 | model | model | met |
+| model high-pass corner, code 4 (project) | at most 0.5 Hz | 0.0064 | 0.0018 | 0.27 | model | model | met |
+| C_S with S on vcm (project) | at most 2 fF | 0.31 | 0.36 | 0.31 | model | extracted | met |
+| model against pr_dynamic, DC current into a (project) | at most 2% | 0.03 | | 0.05 | model | model and extracted | met |
+| model against pr_dynamic, third harmonic (project) | at most 3 dB | 0.14 | | 0.05 | model | model and extracted | met |
 | pseudo-resistor symmetry at ±0.25 V (project) | at most 10% | 9.72 | 0.51 | 36.7 | pr_dc | extracted | unmet at fast |
 | pseudo-resistor offset, no DC path (project) | ±25 mV | 0.26 | -0.73 | -0.27 | pr_rest | extracted | met |
 | DC current into a against the fundamental (project) | at most 10% | 6.37 | 4.65 | 10.6 | pr_dynamic | extracted | unmet at fast |
@@ -58,7 +62,7 @@ Figures from `signoff run signoff/pemlin.toml` as CI runs it, on the netlist tha
 
 `signoff run signoff/pemlin_channel.toml` judges the drawn channel alone: zero DRC errors, an LVS match of the whole channel against its six design files, and the gain row on the extraction (39.93 to 39.99 dB). Both configurations hold a planted fault, listed below, which they must catch.
 
-Rows marked unmet stand in signoff/pending with their best figure, as do the parts not built yet: the model with its two rows and its fault, and the datasheet. At slow and typical the pair's conductance is close to the kit's fixed 1e-15 S MOS shunt, so the high-pass corners there describe the device model as much as the device, and the code trims little at slow (pr_dc prints the conductance at codes 0, 4 and 7 at every corner).
+Rows marked unmet stand in signoff/pending with their best figure. The model bench (pemlin/model_bench.py) fits the model at each corner to its own block runs on the extracted leaves, runs the thd deck on the extracted channel and pr_dynamic's 5 Hz transient on pemlin_pr, and prints the model's figures and its errors against both; the model rows above come from it. doc/datasheet.md describes the model and gives the curves. At slow and typical the pair's conductance is close to the kit's fixed 1e-15 S MOS shunt, so the high-pass corners there describe the device model as much as the device, and the code trims little at slow (pr_dc prints the conductance at codes 0, 4 and 7 at every corner).
 
 Runs outside CI, on the extracted cells, are recorded in runs/ with the command that made them. At the crossings of the ranges (ss at 1.62 V and 70 C; ff at 1.62 V and 70 C; ss with best-case and ff with worst-case passives) every block bench and thd meet their rows except pr_symmetry and pr_rectification, which miss at both 70 C crossings (64.6% and 21.4% at ss, 1.62 V, 70 C) as at the fast corner (runs/crossings.txt). THD at 5 Hz over 10 mismatch samples at fast ranges from -57.2 to -53.9 dB, and one sample stops at the settle release on the W well diode (runs/thd_mismatch_fast.txt). thd moves by less than 0.1 dB at every corner and pr_dc's figures by less than 0.2% with tighter tolerances (runs/*_tolerance_*.txt). With capacitor mismatch off, the schematic's worst CMRR of 30 samples rises from 86.6 to 108.7 dB, so the capacitors, not the OTA, set its share (runs/cmrr_caps_matched_tt.txt).
 
@@ -70,7 +74,7 @@ layout/pemlin_layout.py (run by `make gds`) draws every leaf with the kit's PCel
 
 ![layout of pemlin_channel](doc/plots/layout.png)
 
-The picture is drawn from the GDS by tools/render_layout.py (`make layout_plot`).
+The picture is drawn from the GDS by tools/render_layout.py (`make layout_plot`). The datasheet, doc/datasheet.md, has the channel's curves at every corner and the model's records.
 
 | cell | size (um) | layout |
 |---|---|---|
@@ -111,6 +115,11 @@ On a clean clone with an empty HOME, .ci/run took 292 s on this machine's 8 core
 | make layout | the GDS, then DRC, LVS and extraction of the drawn channel |
 | make layout_plot | doc/plots/layout.png from the GDS |
 | make typical, make blocks | every channel bench or block bench at tt, with its figures |
+| make corners | every channel bench at slow and fast, with its figures |
+| make model | the model bench at tt, slow and fast, into runs/model_CORNER.txt |
+| make records | the model's long records at every corner (THD and SINAD against amplitude at 1, 5 and 40 Hz, offset-step recovery, baseline under one-sided pulses), into runs/records_CORNER.txt and runs/thd_amplitude_model.csv |
+| make datasheet_runs, make thd_points | the transistor runs behind the datasheet's curves, into build/datasheet/ and runs/ |
+| make datasheet | the datasheet's plots in doc/plots/ |
 | make crossings | block benches and thd at ss, 1.62 V, 70 C; ff, 1.62 V, 70 C; ss with best-case and ff with worst-case passives, into runs/crossings.txt |
 | make mismatch | thd at fast over 10 mismatch samples, into runs/thd_mismatch_fast.txt |
 | make caps_matched | cmrr over 30 samples on the schematic with and without capacitor mismatch, into runs/cmrr_caps_matched_tt.txt |
@@ -122,10 +131,10 @@ On a clean clone with an empty HOME, .ci/run took 292 s on this machine's 8 core
 | design/ | one SPICE subcircuit per block, and the two channel top levels |
 | layout/ | the layout script, one module per block and the top cell |
 | benches/ | ngspice decks, the bench fixture and the channel includes |
-| pemlin/ | THD, SINAD, corner-frequency, phase-margin, settling and recovery extraction for the benches' post scripts |
+| pemlin/ | THD, SINAD, corner-frequency, phase-margin, settling and recovery extraction for the benches' post scripts; the channel model (model.py), its block runs (blocks.py), its command bench (model_bench.py) and its records (records.py) |
 | signoff/ | the two configurations, the specification's limits and the pending list |
 | tests/ | pytest cases, their generated inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review, notes on design failures and plots |
+| doc/ | the datasheet, the design review, notes on design failures and plots |
 | runs/ | recorded runs too long or too special for CI |
 | tools/ | generators, recorded-run scripts and their configurations |
 
@@ -135,6 +144,7 @@ On a clean clone with an empty HOME, .ci/run took 292 s on this machine's 8 core
 |---|---|---|
 | tests/faults/gate_sink_doubled.patch: the code-4 gate sink drawn at 8 um instead of 4 um, in the schematic and the layout script alike | signoff/pemlin.toml | hp_corner (fHP at fast rises far past 0.5 Hz) |
 | tests/faults/caps_row_link.patch: the capacitor array's side columns joined from row 2, so one unit a column is left off | signoff/pemlin_channel.toml | lvs |
+| tests/faults/follower_well_supply.patch: the well of the floating bias (follower, cascode, gate diode, well driver, level shift) tied to vdd instead of X, in the schematic and the layout script alike | signoff/pemlin.toml | model_cs (C_S from the model's .ac of S rises to about 26 fF) |
 
 ## Tools
 
