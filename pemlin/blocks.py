@@ -6,7 +6,6 @@ writes is read back strictly: a missing, truncated or garbled record fails.
 """
 
 import math
-import os
 import re
 import subprocess
 from pathlib import Path

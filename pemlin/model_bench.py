@@ -88,12 +88,10 @@ def main():
     folder = Path(settings["SIGNOFF_DIR"]) / "blocks"
     simulator = blocks.Simulator(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], folder)
     temperature = float(settings["SIGNOFF_TEMP"])
-    printed = []
 
     def show(name, value):
         if not math.isfinite(value):
             raise model.ModelError(f"{name} is {value}")
-        printed.append(name)
         print(f"{name} = {value:.6g}", flush=True)
 
     # The channel's own 5 Hz record runs while the blocks are fitted
@@ -157,8 +155,8 @@ def main():
 
     # Dynamic range: the 1%-THD input over the input noise
     low = tone_amplitude
-    # Past the OTA's limits the output clips, so THD crosses 1% below 1.5 times the limit
-    high = 1.5 * (channel.amplifier.limits[1] - channel.amplifier.limits[0]) / 2 * c.feedback_net / c.input_net
+    # The OTA's output saturates softly, so THD crosses 1% below its limit
+    high = 1.15 * (channel.amplifier.limits[1] - channel.amplifier.limits[0]) / 2 * c.feedback_net / c.input_net
     one_percent = channel.amplitude_at_thd(ONE_PERCENT_DB, THD_FREQUENCY, low, high)
     show("input_1pct_mvpp", 2 * one_percent * 1e3)
     show("dr_db", 20 * math.log10(one_percent / math.sqrt(2) / noise))

@@ -46,6 +46,7 @@ CM_WINDOWS_MS = ((4.98, 5.10), (5.98, 6.10))
 THD_HEADER = ["channel", "source", "corner", "freq_hz", "vout_vpp", "thd_db", "sinad_db"]
 THD_TRANSISTOR = ROOT / "runs/thd_amplitude_transistor.csv"
 THD_MODEL = ROOT / "runs/thd_amplitude_model.csv"
+THD_FREQUENCY = 5.0
 THD_TICKS_VPP = (0.25, 0.5, 1, 2)
 
 
@@ -263,7 +264,10 @@ def cm_step():
 def thd_amplitude():
     transistor = thd_points(THD_TRANSISTOR)
     if THD_MODEL.is_file():
-        model = thd_points(THD_MODEL)
+        # The model's records hold 1, 40 and 5 Hz; the transistor points are at 5 Hz.
+        model = [row for row in thd_points(THD_MODEL) if row["freq_hz"] == THD_FREQUENCY]
+        if not model:
+            raise InputError(f"{THD_MODEL.relative_to(ROOT)} holds no point at {THD_FREQUENCY:g} Hz")
     else:
         model = []
         print(f"{THD_MODEL.relative_to(ROOT)} is missing: thd_amplitude.png shows the transistor points only")

@@ -18,7 +18,7 @@ let supply = @vdd[dc]
 
 * One level of b a file
 let index = 0
-foreach level 0.25 0.35 0.45 0.55 0.6 0.65 0.75 0.85 0.95
+foreach level 0.1 0.15 0.25 0.35 0.45 0.55 0.6 0.65 0.75 0.85 0.95 1.05 1.1
   alter vb dc = $level
   alter va dc = $level
   let low = $level - span

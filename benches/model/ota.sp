@@ -11,15 +11,16 @@ Rreference reference vcm 10k
 * differential input about vcm, the OTA input level in the channel
 Vinputcm inputcm 0 {vcm}
 Vdiff diff 0 0 ac 1
-Binp inpdrive 0 V = V(inputcm) + 0.5*(V(diff) + 1e-4*V(servo))
-Binn inndrive 0 V = V(inputcm) - 0.5*(V(diff) + 1e-4*V(servo))
+Binp inpdrive 0 V = V(inputcm) + 0.5*(V(diff) + 1e-3*V(servo))
+Binn inndrive 0 V = V(inputcm) - 0.5*(V(diff) + 1e-3*V(servo))
 Vsensep inpdrive inp 0
 Vsensen inndrive inn 0
 
 * DC servo, bench only
 * The servo sets the input for each target, so the sweep reads the input that
-* each output needs. Its crossing is far below 1 mHz, so .ac and .noise see the
-* open loop.
+* each output needs; at the ends of the sweep it drives the input 1.5 mV deep,
+* so the outputs reach their limits. Its crossing is far below 1 mHz, so .ac
+* and .noise see the open loop.
 Vtarget target 0 0
 Venable enable 0 1
 Bservo servoin 0 V = V(enable)*(V(target) - V(outp) + V(outn))
@@ -51,7 +52,7 @@ set wr_vecnames
 * static transfer through the servo, out to the output limits
 op
 dc vtarget -2.5 2.5 5m
-let vid = 1e-4*v(servo)
+let vid = 1e-3*v(servo)
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
 wrdata ota_transfer.dat vod vid vocm

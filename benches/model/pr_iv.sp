@@ -20,7 +20,7 @@ Xdutwellx xdut_x 0 ddnwpsub w=6.24u l=43.7u
 set wr_singlescale
 set wr_vecnames
 let common = @vs[dc]
-let below = 1.3
+let below = 1.6
 let above = 0.6
 let step = 2.5m
 

@@ -42,7 +42,7 @@ Figures from `signoff run signoff/pemlin.toml` as CI runs it, on the netlist tha
 | phase margin, common-mode loop | at least 45 deg | 58.5 | 66.6 | 47.3 | loop | extracted leaves | met |
 | THD against the conventional channel (stretch) | at least 15 dB | 19.0 | | | thd_ref | extracted and schematic | met |
 | model THD against transistors | within 3 dB | 1.54 | 1.80 | 0.24 | model | model and extracted | met |
-| dynamic range (stretch) | at least 60 dB | 64.1 | 64.6 | 62.1 | model | model | met |
+| dynamic range (stretch) | at least 60 dB | 64.2 | 64.6 | 62.1 | model | model | met |
 | model high-pass corner, code 4 (project) | at most 0.5 Hz | 0.0064 | 0.0018 | 0.27 | model | model | met |
 | C_S with S on vcm (project) | at most 2 fF | 0.31 | 0.36 | 0.31 | model | extracted | met |
 | model against pr_dynamic, DC current into a (project) | at most 2% | 0.03 | | 0.05 | model | model and extracted | met |

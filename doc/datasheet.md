@@ -50,9 +50,25 @@ Figures from `signoff run signoff/pemlin.toml` as CI runs it, and from the model
 | phase margin, common-mode loop | at least 45 deg | 58.5 | 66.6 | 47.3 | extracted leaves | loop |
 | model THD against transistors | within 3 dB | 1.54 | 1.80 | 0.24 | model and extracted | model |
 | THD against the conventional channel (stretch) | at least 15 dB | 19.0 | | | extracted and schematic | thd_ref |
-| dynamic range (stretch) | at least 60 dB | 64.1 | 64.6 | 62.1 | model | model |
+| dynamic range (stretch) | at least 60 dB | 64.2 | 64.6 | 62.1 | model | model |
+| pseudo-resistor symmetry at ±0.25 V (project) | at most 10% | 9.72 | 0.51 | 36.7 | extracted | pr_dc |
+| pseudo-resistor offset, no DC path (project) | ±25 mV | 0.26 | -0.73 | -0.27 | extracted | pr_rest |
+| DC current into a against the fundamental (project) | at most 10% | 6.37 | 4.65 | 10.6 | extracted | pr_dynamic |
+| CMFB transconductance over ±0.3 V (project) | within 10% | 1.37 | 0.99 | 4.22 | extracted | cmfb_range |
+| OTA gain over ±0.25 V per output (project) | at least 80 dB | 88.6 | 90.4 | 85.3 | extracted | ota_dc |
+| conventional over pemlin high-pass corner (project) | 0.8 to 1.2 | 0.95 | | | extracted and schematic | fhp_match |
+| V(X) - V(S) at the held operating point (project) | 0.2 to 0.8 V | 0.47 | 0.57 | 0.34 | extracted | ac |
+| V(W) - V(S) at the held operating point (project) | ±50 mV | 0.14 | 0.76 | -0.40 | extracted | ac |
+| output step at the settle release (project) | ±20 mV | 14.5 | 8.4 | 19.8 | extracted | release |
+| release step, worst of 10 samples (project) | ±20 mV | 19.4 | | | extracted | release |
+| common-mode recovery after a 5 µA kick (project) | at most 2 ms | 0.041 | 0.035 | 0.048 | extracted | cm_recovery |
+| common-mode ripple left after the kick (project) | at most 1 mV | 0.00003 | 0.000007 | 0.00002 | extracted | cm_recovery |
+| model high-pass corner, code 4 (project) | at most 0.5 Hz | 0.0064 | 0.0018 | 0.27 | model | model |
+| C_S with S on vcm (project) | at most 2 fF | 0.31 | 0.36 | 0.31 | extracted | model |
+| model against pr_dynamic, DC current into a (project) | at most 2% | 0.03 | | 0.05 | model and extracted | model |
+| model against pr_dynamic, third harmonic (project) | at most 3 dB | 0.14 | | 0.05 | model and extracted | model |
 
-The loop bench runs on the extracted leaves with the channel's wiring, because its probe needs a cut wire. The conventional channel is a schematic with estimated wire loads around extracted leaves.
+Rows marked (project) are the project's own checks of its blocks and of the model; their limits are not the specification's. The loop bench runs on the extracted leaves with the channel's wiring, because its probe needs a cut wire. The conventional channel is a schematic with estimated wire loads around extracted leaves.
 
 Unmet and open, as listed in signoff/pending:
 
@@ -75,11 +91,11 @@ pemlin/model.py integrates both halves of the channel in time. Each pseudo-resis
 | S after the settle release (V) | 1.45 | 1.24 | 1.67 |
 | THD at 5 Hz, 1 Vpp, model (dB) | -78.6 | -83.3 | -56.7 |
 | THD at 5 Hz, 1 Vpp, transistors, extracted (dB) | -77.0 | -81.5 | -56.4 |
-| input for 1% THD at 5 Hz (mVpp) | 15.7 | 15.8 | 14.9 |
+| input for 1% THD at 5 Hz (mVpp) | 15.9 | 15.9 | 15.0 |
 | pr_dynamic: DC current into a, model and transistors (fA) | -0.242, -0.241 | -0.062, -0.060 | -1.620, -1.613 |
 | pr_dynamic: third harmonic, model and transistors (fA) | 1.36, 1.34 | 0.59, 0.47 | 2.96, 2.98 |
 
-The model's high-pass corner is within 7% of the extraction's at every corner, and its noise within 2%. Its 1%-THD input sits where the output reaches the OTA's limit (1.44 to 1.53 Vpp differential), so the dynamic range is set by the output swing, not by the pseudo-resistor. doc/failures/model_thd_typical.md tells how the model came to follow S after the settle release, which sets the transistors' THD at tt.
+The model's high-pass corner is within 7% of the extraction's at every corner, and its noise within 2%. Its 1%-THD input gives about 1.5 to 1.6 Vpp at the output, where the OTA's output saturates towards its limit of 1.70 to 1.78 Vpp differential, so the dynamic range is set by the output swing, not by the pseudo-resistor. doc/failures/model_thd_typical.md tells how the model came to follow S after the settle release, which sets the transistors' THD at tt.
 
 ## Curves
 
@@ -101,7 +117,7 @@ benches/fhp_code.sp at every code and corner, extracted. At fast the corner runs
 
 ![THD against amplitude](plots/thd_amplitude.png)
 
-Lines: the model at 5 Hz, pemlin and the conventional channel, from runs/thd_amplitude_model.csv (`make records`). Points: thd_ref at 5 Hz, pemlin extracted and the conventional channel as a schematic, from runs/thd_amplitude_transistor.csv (`make thd_points`). Both channels stop short of 2 Vpp at the OTA's output limit, about 1.5 Vpp differential. The transistor points of pemlin at tt and slow below 1 Vpp are not monotonic in amplitude: there the output still drifts from the settle release during the window, and that drift, not the pseudo-resistor, sets the figure. At fast the conventional channel compresses already at 1 Vpp (0.76 Vpp out) and reaches -23 dB there, against pemlin's -56 dB.
+Lines: the model at 5 Hz, pemlin and the conventional channel, from runs/thd_amplitude_model.csv (`make records`). Points: thd_ref at 5 Hz, pemlin extracted and the conventional channel as a schematic, from runs/thd_amplitude_transistor.csv (`make thd_points`). The output saturates softly towards the OTA's limit of 1.7 to 1.8 Vpp differential, so the points aimed at 2 Vpp end near 1.85 Vpp of fundamental at about -24 dB. The transistor points of pemlin at tt and slow below 1 Vpp are not monotonic in amplitude: the output still drifts after the settle release during the window, and that drift leaks into the harmonic bins, so those points do not measure the pseudo-resistor alone. At fast the conventional channel compresses already at 1 Vpp (0.76 Vpp out) and reaches -23 dB there, against pemlin's -56 dB.
 
 ### Input noise density
 
@@ -125,4 +141,31 @@ The top cell of build/layout/pemlin.gds, drawn by tools/render_layout.py (`make 
 
 `make records` runs pemlin/records.py at every corner and writes runs/records_tt.txt, runs/records_slow.txt, runs/records_fast.txt and runs/thd_amplitude_model.csv. Both channels use the same extracted OTA and capacitors, so the records compare the pseudo-resistors alone.
 
-RECORDS_TABLE
+THD at about 1 Vpp differential output, model:
+
+| channel | tt, 1 / 5 / 40 Hz | slow, 1 / 5 / 40 Hz | fast, 1 / 5 / 40 Hz |
+|---|---|---|---|
+| pemlin | -64.9 / -79.1 / -79.4 dB | -84.3 / -83.8 / -83.8 dB | -42.5 / -56.6 / -62.7 dB |
+| conventional | -45.4 / -59.3 / -75.3 dB | -80.4 / -83.6 / -83.8 dB | -23.4 / -17.3 / -30.4 dB (compressed) |
+
+At 1 Hz and tt pemlin is 19 dB cleaner than the conventional channel; at slow both pseudo-resistors are so weak that the OTA sets THD for both. At fast the conventional channel is compressed: for 1 Vpp its output reaches 0.96 Vpp at 5 Hz and only 0.46 Vpp at 1 Hz, which is the figure given. The SINAD in the records adds the model's input noise (0.5 to 250 Hz) at the output to the distortion.
+
+Recovery from a 100 mV electrode-offset step, until the output is back within 50 mV, model:
+
+| channel | settle | tt | slow | fast |
+|---|---|---|---|---|
+| pemlin | none | not within 29 s (0.89 V left) | not within 29 s (0.85 V left) | not within 29 s (0.85 V left) |
+| pemlin | 20 ms pulse | 1.0 ms | 1.0 ms | 1.0 ms |
+| conventional | none | not within 29 s (85 mV left) | not within 29 s (0.68 V left) | 227 ms |
+| conventional | 20 ms pulse | 1.0 ms | 1.0 ms | 1.0 ms |
+
+Without settle, pemlin's balanced pair carries at most its saturation current in either direction, so the step stays on the inputs for minutes. The settle pin is the intended recovery path.
+
+Baseline under one-sided QRS-like pulses (10 mV triangular input pulses, 80 ms wide, 1.2 Hz, about 1 V peak at the output), output just before each pulse over 30 s, model:
+
+| channel | tt, first / last | slow, first / last | fast, first / last |
+|---|---|---|---|
+| pemlin | -0.5 / -31.6 mV | -0.5 / -28.0 mV | no figure |
+| conventional | -129.7 / -268.2 mV | -4.3 / -88.2 mV | -1.0 / -0.3 mV |
+
+At tt the conventional channel's baseline moves 268 mV in 30 s, pemlin's 32 mV: the one-sided pulses rectify in the single device, and far less in the balanced pair. At fast the conventional device is conductive enough that its baseline settles between pulses; pemlin's record at fast gives no figure, because S leaves the span of the fitted tables (1.3 V below S on a terminal), and is recorded as such in runs/records_fast.txt.
