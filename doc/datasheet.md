@@ -148,7 +148,7 @@ THD at about 1 Vpp differential output, model:
 | pemlin | -64.9 / -79.1 / -79.4 dB | -84.3 / -83.8 / -83.8 dB | -42.5 / -56.6 / -62.7 dB |
 | conventional | -45.4 / -59.3 / -75.3 dB | -80.4 / -83.6 / -83.8 dB | -23.4 / -17.3 / -30.4 dB (compressed) |
 
-At 1 Hz and tt pemlin is 19 dB cleaner than the conventional channel; at slow both pseudo-resistors are so weak that the OTA sets THD for both. At fast the conventional channel is compressed: for 1 Vpp its output reaches 0.96 Vpp at 5 Hz and only 0.46 Vpp at 1 Hz, which is the figure given. The SINAD in the records adds the model's input noise (0.5 to 250 Hz) at the output to the distortion.
+At 1 Hz and tt pemlin is 19 dB cleaner than the conventional channel. At slow both pseudo-resistors are so weak that the OTA sets THD for both. At fast and 1 Hz, four times pemlin's high-pass corner, its THD is -42.5 dB, close to 1% (the specification's THD row is at 5 Hz). At fast the conventional channel is compressed: for 1 Vpp its output reaches 0.96 Vpp at 5 Hz and only 0.46 Vpp at 1 Hz, which is the figure given. The SINAD in the records adds the model's input noise (0.5 to 250 Hz) at the output to the distortion.
 
 Recovery from a 100 mV electrode-offset step, until the output is back within 50 mV, model:
 
@@ -165,7 +165,7 @@ Baseline under one-sided QRS-like pulses (10 mV triangular input pulses, 80 ms w
 
 | channel | tt, first / last | slow, first / last | fast, first / last |
 |---|---|---|---|
-| pemlin | -0.5 / -31.6 mV | -0.5 / -28.0 mV | no figure |
+| pemlin | -0.5 / -31.6 mV | -0.5 / -28.0 mV | -0.2 / -7.2 mV |
 | conventional | -129.7 / -268.2 mV | -4.3 / -88.2 mV | -1.0 / -0.3 mV |
 
-At tt the conventional channel's baseline moves 268 mV in 30 s, pemlin's 32 mV: the one-sided pulses rectify in the single device, and far less in the balanced pair. At fast the conventional device is conductive enough that its baseline settles between pulses; pemlin's record at fast gives no figure, because S leaves the span of the fitted tables (1.3 V below S on a terminal), and is recorded as such in runs/records_fast.txt.
+At tt the conventional channel's baseline moves 268 mV in 30 s, pemlin's 32 mV: the one-sided pulses rectify in the single device, and far less in the balanced pair. At fast both pseudo-resistors are conductive enough that the baseline settles between pulses.
