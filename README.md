@@ -107,7 +107,7 @@ Hold settle high for at least 20 ms after power-up and after any electrode-offse
 make test        # pytest, the GDS, then signoff run on both configurations side by side
 ```
 
-On a clean clone with an empty HOME, .ci/run took 292 s on this machine's 8 cores, with the two configurations side by side: signoff/pemlin.toml spends 275 s on its rows, and signoff/pemlin_channel.toml under 30 s on DRC, LVS, extraction, its row and its fault.
+On a clean clone with an empty HOME, .ci/run took 593 s on this machine's 8 cores, with the two configurations side by side: signoff/pemlin.toml spends 458 s on its rows (the model bench is the longest) and 120 s on its two faults, and signoff/pemlin_channel.toml under 40 s on DRC, LVS, extraction, its row and its fault.
 
 | target | what it does |
 |---|---|
