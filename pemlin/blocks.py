@@ -189,11 +189,12 @@ def pseudo_resistor(simulator, temperature_c=27.0, switch_shunt=model.MOS_SHUNT)
 
     # Each half's current into S, and a's current less the switch's shunt
     thermal = model.BOLTZMANN * (temperature_c + 273.15) / model.CHARGE
-    common = np.flatnonzero(np.isclose(levels, figure(sweep, "common", "pr_iv")))
-    if common.size != 1:
+    common = figure(sweep, "common", "pr_iv")
+    row = np.flatnonzero(np.isclose(levels, common))
+    if row.size != 1:
         raise BlockError("pr_iv: no sweep at the level of vcm")
-    anchor_a = (common[0], -figure(sweep, "g_sa", "pr_iv"))
-    anchor_b = (common[0], -figure(sweep, "g_sb", "pr_iv"))
+    anchor_a = (row[0], -figure(sweep, "g_sa", "pr_iv"))
+    anchor_b = (row[0], -figure(sweep, "g_sb", "pr_iv"))
     channel_a = model.CurrentTable(levels, volts_a,
                                    _smooth_near_zero(volts_a, source_a - rest[:, None], thermal, anchor_a))
     channel_b = model.CurrentTable(levels, volts_b,
@@ -201,10 +202,13 @@ def pseudo_resistor(simulator, temperature_c=27.0, switch_shunt=model.MOS_SHUNT)
     terminal = model.CurrentTable(levels, volts_a, terminal_a - switch_shunt * volts_a[None, :])
     rest_curve = interpolate.PchipInterpolator(levels, rest)
 
+    def source_rest(level):
+        return float(rest_curve(level))
+
     # Couplings into a from the admittances at 5 Hz
     capacitance = {key: figure(sweep, f"c_{key}", "pr_iv") for key in model.CAPACITANCES}
 
-    # C_S against S with a and b on vcm, over the range that S moves in
+    # C_S against S with a and b on vcm, from the .ac at each level
     c_count = int(figure(sweep, "c_levels", "pr_iv"))
     c_at = np.array([figure(sweep, f"c_level{index}", "pr_iv") for index in range(c_count)])
     c_levels = np.array([figure(sweep, f"c_ss_level{index}", "pr_iv") for index in range(c_count)])
@@ -212,29 +216,17 @@ def pseudo_resistor(simulator, temperature_c=27.0, switch_shunt=model.MOS_SHUNT)
     # overshoots S and the small-signal C_S turns negative. The curve runs over
     # the levels from there up to the first such point, and C_S is held at its
     # end values beyond them.
-    used = c_at >= figure(sweep, "common", "pr_iv") - 0.15 - 1e-9
+    used = c_at >= common - 0.15 - 1e-9
     c_at, c_levels = c_at[used], c_levels[used]
     if c_levels.size < 4 or np.any(c_levels[:4] <= 0):
         raise BlockError(f"pr_iv: C_S is not positive near S = {c_at[0]:g} V")
     positive = np.flatnonzero(c_levels <= 0)
     if positive.size:
         c_at, c_levels = c_at[:positive[0]], c_levels[:positive[0]]
-    c_curve = interpolate.PchipInterpolator(c_at, c_levels, extrapolate=False)
-    low, high = c_at[0], c_at[-1]
-
-    def c_source(level):
-        return float(c_curve(min(max(level, low), high)))
-
-    small = simulator.run("pr_small_signal", bench_text("model/pr_small_signal.sp"))
-    settle = figure(small, "g_settle", "pr_small_signal")
-    conductances = [figure(small, f"g_code{code}", "pr_small_signal") for code in range(8)]
-    release = simulator.run("pr_release", bench_text("model/pr_release.sp"))
-    element = model.PseudoResistor(channel_a, channel_b, terminal, lambda s: float(rest_curve(s)),
-                                   c_source, capacitance, switch_shunt, settle)
 
     # Above the follower's range C_S is a large-signal capacitance, which the
     # fall of S after the release gives against the DC current into S.
-    common = figure(sweep, "common", "pr_iv")
+    release = simulator.run("pr_release", bench_text("model/pr_release.sp"))
     time, record = simulator.record("pr_release.dat", min_rows=1000)
     if "source" not in record:
         raise BlockError("pr_release.dat: no column source")
@@ -247,7 +239,7 @@ def pseudo_resistor(simulator, temperature_c=27.0, switch_shunt=model.MOS_SHUNT)
             break
         k = inside[0]
         slope = float(np.interp(level, [fall[k], fall[k - 1]], [rate[k], rate[k - 1]]))
-        current = element.source_current(common, common, level)
+        current = channel_a(level, common - level) + channel_b(level, common - level) + source_rest(level)
         if slope < 0 and current < 0:
             points.append((level, current / slope))
     if points:
@@ -255,15 +247,19 @@ def pseudo_resistor(simulator, temperature_c=27.0, switch_shunt=model.MOS_SHUNT)
         keep = c_at < large[0, 0] - 1e-9
         c_at = np.r_[c_at[keep], large[:, 0]]
         c_levels = np.r_[c_levels[keep], large[:, 1]]
-        c_curve = interpolate.PchipInterpolator(c_at, c_levels, extrapolate=False)
-        low, high = c_at[0], c_at[-1]
+    c_curve = interpolate.PchipInterpolator(c_at, c_levels, extrapolate=False)
+
+    def c_source(level):
+        return float(c_curve(min(max(level, c_at[0]), c_at[-1])))
+
+    small = simulator.run("pr_small_signal", bench_text("model/pr_small_signal.sp"))
+    settle = figure(small, "g_settle", "pr_small_signal")
+    conductances = [figure(small, f"g_code{code}", "pr_small_signal") for code in range(8)]
+    element = model.PseudoResistor(channel_a, channel_b, terminal, source_rest,
+                                   c_source, capacitance, switch_shunt, settle)
     return element, {"c_source": figure(sweep, "c_ss", "pr_iv"),
                      "c_floating": figure(small, "c_source", "pr_small_signal"),
-                     "c_levels": dict(zip(c_at, c_levels)),
-                     "g_channel_ac": -figure(sweep, "g_sa", "pr_iv"),
-                     "g_terminal_ac": figure(sweep, "g_aa", "pr_iv"),
-                     "s_release": figure(release, "s_release", "pr_release"),
-                     "s_rest": figure(small, "s_rest", "pr_small_signal"), "conductances": conductances}
+                     "s_release": figure(release, "s_release", "pr_release"), "conductances": conductances}
 
 
 def conventional_resistor(simulator):
@@ -303,10 +299,9 @@ def amplifier(simulator):
                               / (2 * math.pi * 1e3 * 0.5))
 
     noise_frequency, noise = simulator.record("ota_noise.dat", min_rows=20)
-    density = noise["inoise_spectrum"] if "inoise_spectrum" in noise else None
-    if density is None:
+    if "inoise_spectrum" not in noise:
         raise BlockError("ota_noise.dat: no column inoise_spectrum")
-    element = model.Amplifier(output, needed, limits, gain, poles, noise_frequency, density)
+    element = model.Amplifier(output, needed, limits, gain, poles, noise_frequency, noise["inoise_spectrum"])
     return element, {"a0_db": 20 * math.log10(gain), "pole1_hz": poles[0], "pole2_hz": poles[1],
                      "input_capacitance": input_capacitance}
 

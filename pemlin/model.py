@@ -27,6 +27,11 @@ class ModelError(ValueError):
     """Parameters or a request that the model cannot serve."""
 
 
+def central_slope(function, step=1e-4):
+    """d function / dx at zero, from function(+step) and function(-step)."""
+    return (function(step) - function(-step)) / (2 * step)
+
+
 # Current tables
 
 class CurrentTable:
@@ -149,25 +154,20 @@ class PseudoResistor:
         except ValueError:
             raise ModelError(f"S finds no rest between {low:.3f} and {high:.3f} V") from None
 
-    def transfer_conductance(self, level, step=1e-4):
+    def transfer_conductance(self, level):
         """DC current into a for a small rise of b, S at rest, taken with the sign of a resistor."""
-        currents = [self.into_a(level, b, self.rest(level, b)) for b in (level - step, level + step)]
-        return (currents[0] - currents[1]) / (2 * step)
+        return -central_slope(lambda d: self.into_a(level, level + d, self.rest(level, level + d)))
 
-    def linear(self, level, h=1e-4):
+    def linear(self, level):
         """DC partial derivatives at rest with a and b on level."""
         s = self.rest(level, level)
-
-        def slope(function):
-            return (function(h) - function(-h)) / (2 * h)
-
         return {
-            "ia_a": slope(lambda d: self.into_a(level + d, level, s)),
-            "ia_b": slope(lambda d: self.into_a(level, level + d, s)),
-            "ia_s": slope(lambda d: self.into_a(level, level, s + d)),
-            "is_a": slope(lambda d: self.source_current(level + d, level, s)),
-            "is_b": slope(lambda d: self.source_current(level, level + d, s)),
-            "is_s": slope(lambda d: self.source_current(level, level, s + d)),
+            "ia_a": central_slope(lambda d: self.into_a(level + d, level, s)),
+            "ia_b": central_slope(lambda d: self.into_a(level, level + d, s)),
+            "ia_s": central_slope(lambda d: self.into_a(level, level, s + d)),
+            "is_a": central_slope(lambda d: self.source_current(level + d, level, s)),
+            "is_b": central_slope(lambda d: self.source_current(level, level + d, s)),
+            "is_s": central_slope(lambda d: self.source_current(level, level, s + d)),
             "c_source": self.c_source(s),
         }
 
@@ -194,13 +194,13 @@ class ConventionalResistor:
             current += self.settle_conductance * (a - b)
         return current
 
-    def transfer_conductance(self, level, step=1e-4):
-        return (self.into_a(level, level - step) - self.into_a(level, level + step)) / (2 * step)
+    def transfer_conductance(self, level):
+        return -central_slope(lambda d: self.into_a(level, level + d))
 
-    def linear(self, level, h=1e-4):
+    def linear(self, level):
         return {
-            "ia_a": (self.into_a(level + h, level) - self.into_a(level - h, level)) / (2 * h),
-            "ia_b": (self.into_a(level, level + h) - self.into_a(level, level - h)) / (2 * h),
+            "ia_a": central_slope(lambda d: self.into_a(level + d, level)),
+            "ia_b": central_slope(lambda d: self.into_a(level, level + d)),
         }
 
 
@@ -216,8 +216,6 @@ class Amplifier:
             raise ModelError("static transfer needs eight points at least, output and input alike")
         if np.any(np.diff(output) <= 0) or np.any(np.diff(needed_input) <= 0):
             raise ModelError("static transfer is not monotonic")
-        self.output = output
-        self.needed_input = needed_input
         self._input_for = interpolate.CubicSpline(output, needed_input)
         self._slope = self._input_for.derivative()
         self.limits = (max(limits[0], output[0]), min(limits[1], output[-1]))

@@ -28,15 +28,15 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def fit(simulator):
+def fit(simulator, settings):
     """The channel model and what its fit printed."""
-    resistor, resistor_figures = blocks.pseudo_resistor(simulator, float(os.environ["SIGNOFF_TEMP"]))
+    resistor, resistor_figures = blocks.pseudo_resistor(simulator, float(settings["SIGNOFF_TEMP"]))
     amplifier, amplifier_figures = blocks.amplifier(simulator)
     capacitors, _ = blocks.capacitors(simulator)
 
     # The OTA's gate capacitance joins the fixed capacitance at each input
     capacitors.ground += amplifier_figures["input_capacitance"]
-    vcm = float(os.environ["SIGNOFF_VCM"])
+    vcm = float(settings["SIGNOFF_VCM"])
     channel = model.Channel(capacitors, amplifier, resistor, resistor, vcm)
 
     # Records start from a settle pulse, after which S sits where the release left it
@@ -98,7 +98,7 @@ def main():
     thd_deck = blocks.bench_text("thd.sp")
     record = simulator.start("channel_thd", thd_deck)
 
-    channel, fitted = fit(simulator)
+    channel, fitted = fit(simulator, settings)
     c = channel.c
     show("cin_pf", c.input_net * 1e12)
     show("cf_ff", c.feedback_net * 1e15)

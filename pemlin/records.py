@@ -27,9 +27,9 @@ PULSE_WIDTH = 0.08
 PULSE_RATE = 1.2
 
 
-def channels(simulator):
+def channels(simulator, settings):
     """pemlin and the conventional channel on the same capacitors and OTA."""
-    pemlin, fitted = fit(simulator)
+    pemlin, fitted = fit(simulator, settings)
     conventional = model.Channel(pemlin.c, pemlin.amplifier, *[blocks.conventional_resistor(simulator)] * 2,
                                  pemlin.vcm)
     return {"pemlin": pemlin, "conventional": conventional}, fitted
@@ -88,7 +88,7 @@ def main():
     simulator = blocks.Simulator(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], folder / "blocks")
     temperature = float(settings["SIGNOFF_TEMP"])
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    models, fitted = channels(simulator)
+    models, fitted = channels(simulator, settings)
     noise = models["pemlin"].noise_rms(temperature)
     lines = [f"corner {corner}; model fitted to the extracted blocks; input noise {noise * 1e6:.3f} uVrms"]
 
