@@ -318,3 +318,167 @@ def worst(values, kind="min"):
     if kind == "max":
         return float(values.max())
     raise MeasureError(f"kind must be 'min' or 'max', not {kind!r}")
+
+
+# Chopped records
+#
+# A chopped output carries ripple and switching spikes at f_chop and its
+# harmonics, and the simulator's time points crowd at every clock edge, so these
+# figures integrate the record on its own points (trapezoids) instead of
+# resampling it.
+
+def _integral_to(time, v, cumulative, t):
+    """Integral of the piecewise-linear v from time[0] to each t."""
+    t = np.atleast_1d(np.asarray(t, dtype=float))
+    index = np.clip(np.searchsorted(time, t, side="right") - 1, 0, time.size - 2)
+    dt = t - time[index]
+    slope = (v[index + 1] - v[index]) / (time[index + 1] - time[index])
+    return cumulative[index] + dt * (v[index] + 0.5 * slope * dt)
+
+
+def _cumulative(time, v):
+    return np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(time))))
+
+
+def _window(time, v, start, stop):
+    time = _scale(time, "time")
+    v = _signal(v, time, "signal")
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not within the record {time[0]:g} to {time[-1]:g} s")
+    return time, v, start, stop
+
+
+def window_mean(time, v, start, stop):
+    """Time average of v over [start, stop]."""
+    time, v, start, stop = _window(time, v, start, stop)
+    ends = _integral_to(time, v, _cumulative(time, v), [start, stop])
+    return float((ends[1] - ends[0]) / (stop - start))
+
+
+def period_means(time, v, period, start, stop):
+    """Averages of v over each whole period in [start, stop], and the centre of each."""
+    time, v, start, stop = _window(time, v, start, stop)
+    period = _number(period, "period", positive=True)
+    count = (stop - start) / period
+    if round(count) < 1 or abs(count - round(count)) > WHOLE_PERIOD_TOLERANCE * max(1.0, count):
+        raise MeasureError(f"window {start:g} to {stop:g} s holds {count:.9g} periods of {period:g} s")
+    edges = start + period * np.arange(round(count) + 1)
+    edges[-1] = stop
+    integrals = _integral_to(time, v, _cumulative(time, v), edges)
+    return 0.5 * (edges[1:] + edges[:-1]), np.diff(integrals) / np.diff(edges)
+
+
+def fourier_component(time, v, f0, start, stop):
+    """Complex amplitude of the f0 component of v over whole periods in [start, stop]."""
+    time, v, start, stop = _window(time, v, start, stop)
+    f0 = _number(f0, "f0", positive=True)
+    cycles = (stop - start) * f0
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > WHOLE_PERIOD_TOLERANCE * max(1.0, cycles):
+        raise MeasureError(f"window {start:g} to {stop:g} s holds {cycles:.9g} periods of {f0:g} Hz")
+
+    # Native points inside the window, with its ends interpolated
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, v)
+    product = values * np.exp(-2j * math.pi * f0 * (grid - start))
+    return complex(2 * np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def period_ripple_mv(time, v, period, start, stop):
+    """Peak-to-peak of v within each whole period in [start, stop], in mV."""
+    time, v, start, stop = _window(time, v, start, stop)
+    period = _number(period, "period", positive=True)
+    count = round((stop - start) / period)
+    if count < 1:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds no whole period of {period:g} s")
+    ripples = []
+    for index in range(count):
+        low = start + index * period
+        high = low + period
+        inside = (time >= low) & (time <= high)
+        points = np.concatenate((np.interp([low, high], time, v), v[inside]))
+        if inside.sum() < 4:
+            raise MeasureError(f"only {inside.sum()} points in the period from {low:g} s")
+        ripples.append(1e3 * (points.max() - points.min()))
+    return np.array(ripples)
+
+
+def step_settling(time, v, period, step_time, stop, tolerance, before=None):
+    """Step of the period means of v at step_time, the time in ms until they stay
+    within tolerance (a share of the step) of their final value, and the overshoot
+    in percent of the step. The final value is the mean of the last tenth of the
+    record after the step, and the initial value that over the periods in
+    [before, step_time]."""
+    time = _scale(time, "time")
+    period = _number(period, "period", positive=True)
+    step_time = _number(step_time, "step_time")
+    stop = _number(stop, "stop")
+    tolerance = _number(tolerance, "tolerance", positive=True)
+    before = step_time - 10 * period if before is None else _number(before, "before")
+
+    count = math.floor((stop - step_time) / period + WHOLE_PERIOD_TOLERANCE)
+    if count < 10:
+        raise MeasureError(f"fewer than 10 periods between the step at {step_time:g} s and {stop:g} s")
+    centres, means = period_means(time, v, period, step_time, step_time + count * period)
+    initial = window_mean(time, v, before, step_time)
+    final = float(np.mean(means[-max(1, count // 10):]))
+    step = final - initial
+    if step == 0:
+        raise MeasureError("the record does not step")
+
+    # The last tenth must be flat, or the final value is not final.
+    tail = means[-max(1, count // 10):]
+    if np.ptp(tail) > 0.5 * tolerance * abs(step):
+        raise MeasureError("the record has not settled before its last tenth")
+    outside = np.flatnonzero(np.abs(means - final) > tolerance * abs(step))
+    settle = 0.0 if outside.size == 0 else centres[outside[-1]] + 0.5 * period - step_time
+    overshoot = max(0.0, float(np.max((means - final) * math.copysign(1.0, step)))) / abs(step)
+    return step, 1e3 * settle, 100 * overshoot
+
+
+def _chopped_spectrum(time, v, f0, period, start, stop):
+    """Spectrum of the averages of v over each chopper period, the output as an
+    ADC that integrates over whole chopper periods sees it, and the tone's bin."""
+    f0 = _number(f0, "f0", positive=True)
+    cycles = (stop - start) * f0
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > WHOLE_PERIOD_TOLERANCE * max(1.0, cycles):
+        raise MeasureError(f"window {start:g} to {stop:g} s holds {cycles:.9g} periods of {f0:g} Hz")
+    _, means = period_means(time, v, period, start, stop)
+    return means - means.mean(), round(cycles)
+
+
+def chopped_thd_db(time, v, f0, period, start, periods=1, harmonics=range(2, 11)):
+    """THD and fundamental peak-to-peak of the chopper-period averages of v."""
+    harmonics = [int(h) for h in harmonics]
+    if not harmonics or min(harmonics) < 2:
+        raise MeasureError("harmonics must be orders of 2 or more")
+    if int(periods) != periods or periods < 1:
+        raise MeasureError(f"periods must be a whole number of at least 1, not {periods}")
+    record, cycles = _chopped_spectrum(time, v, f0, period, start, start + periods / _number(f0, "f0", positive=True))
+    if max(harmonics) * cycles >= record.size // 2:
+        raise MeasureError(f"chopper periods too long for harmonic {max(harmonics)} of {f0:g} Hz")
+    spectrum = np.fft.rfft(record) / record.size
+    fundamental = abs(spectrum[cycles]) ** 2
+    distortion = sum(abs(spectrum[h * cycles]) ** 2 for h in harmonics)
+    if fundamental <= 0:
+        raise MeasureError(f"no component at {f0:g} Hz")
+    if distortion <= 0:
+        raise MeasureError("no harmonic content, THD is not finite")
+    return 10 * math.log10(distortion / fundamental), float(4 * math.sqrt(fundamental))
+
+
+def chopped_sinad_db(time, v, f0, period, start, stop):
+    """SINAD of the chopper-period averages of v over whole periods of f0."""
+    record, cycles = _chopped_spectrum(time, v, f0, period, start, stop)
+
+    # Signal against the rest
+    spectrum = np.fft.rfft(record) / record.size
+    signal = 2 * abs(spectrum[cycles]) ** 2
+    rest = np.mean(record ** 2) - signal
+    if signal <= 0:
+        raise MeasureError(f"no component at {f0:g} Hz")
+    if rest <= 0:
+        raise MeasureError("no noise or distortion, SINAD is not finite")
+    return 10 * math.log10(signal / rest)

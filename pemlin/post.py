@@ -123,6 +123,72 @@ def _improvement(options):
     ]
 
 
+# Chopped channel kinds
+
+def _chop_record(options):
+    time, vectors = _columns(_data_path(options.file), "time", (4,), "chop_record")
+    vout, source, vin, iin = vectors
+    period = 1 / options.fchop
+    sinad = measure.chopped_sinad_db(time, vout, options.freq, period, options.start, options.stop)
+    out_tone = measure.fourier_component(time, vout, options.freq, options.start, options.stop)
+    source_tone = measure.fourier_component(time, source, options.freq, options.start, options.stop)
+    vin_tone = measure.fourier_component(time, vin, options.freq, options.start, options.stop)
+    iin_tone = measure.fourier_component(time, iin, options.freq, options.start, options.stop)
+    if source_tone == 0 or iin_tone == 0:
+        raise PostError(f"{options.file}: no {options.freq:g} Hz component in the source or the input current")
+    return [
+        ("sinad_db", sinad),
+        ("gain_db", 20 * np.log10(abs(out_tone / source_tone))),
+        ("zin_mohm", 1e-6 * abs(vin_tone / iin_tone)),
+    ]
+
+
+def _chop_thd(options):
+    time, vectors = _columns(_data_path(options.file), "time", (1,), "chop_thd")
+    figure, swing = measure.chopped_thd_db(
+        time, vectors[0], options.freq, 1 / options.fchop, options.start, options.periods)
+    return [(options.name, figure), ("vout_vpp", swing)]
+
+
+def _chop_step(options):
+    time, vectors = _columns(_data_path(options.file), "time", (1,), "chop_step")
+    step, settle, overshoot = measure.step_settling(
+        time, vectors[0], 1 / options.fchop, options.step_time, options.stop, options.tolerance)
+    return [
+        ("gain_db", 20 * np.log10(abs(step / options.step))),
+        ("settle_ms", settle),
+        ("overshoot_pct", overshoot),
+    ]
+
+
+def _chop_zero(options):
+    time, vectors = _columns(_data_path(options.file), "time", (1,), "chop_zero")
+    period = 1 / options.fchop
+    mean = measure.window_mean(time, vectors[0], options.start, options.stop)
+    ripples = measure.period_ripple_mv(time, vectors[0], period, options.start, options.stop)
+    return [
+        (options.offset_name, 1e6 * mean / options.gain),
+        (options.ripple_name, float(ripples.max())),
+    ]
+
+
+def _ripple_step(options):
+    time, vectors = _columns(_data_path(options.file), "time", (1,), "ripple_step")
+    period = 1 / options.fchop
+    count = round((options.stop - options.kick) / period)
+    ripples = measure.period_ripple_mv(time, vectors[0], period, options.kick, options.kick + count * period)
+    tail = max(1, count // 10)
+    outside = np.flatnonzero(ripples > options.threshold)
+    if outside.size and outside[-1] >= count - tail:
+        raise PostError(f"{options.file}: ripple is still above {options.threshold:g} mV in the last tenth of the record")
+    settle = 0.0 if outside.size == 0 else (outside[-1] + 1) * period
+    return [
+        ("kick_ripple_mv", float(ripples.max())),
+        ("ripple_settle_ms", 1e3 * settle),
+        ("ripple_end_mv", float(ripples[-tail:].max())),
+    ]
+
+
 def _parser():
     parser = _Parser(prog="python3 -m pemlin.post", description="Print bench figures as name = value.")
     kinds = parser.add_subparsers(dest="kind", required=True, parser_class=_Parser)
@@ -186,6 +252,50 @@ def _parser():
     recovery.add_argument("--name", default="recovery_ms")
     recovery.add_argument("--ripple-name", default="ripple_mv")
     recovery.set_defaults(run=_recovery)
+
+    record = kinds.add_parser("chop_record", help="SINAD, gain and input impedance of a chopped channel's tone record")
+    record.add_argument("file")
+    record.add_argument("--fchop", type=float, default=10e3)
+    record.add_argument("--freq", type=float, default=10.0)
+    record.add_argument("--start", type=float, required=True)
+    record.add_argument("--stop", type=float, required=True)
+    record.set_defaults(run=_chop_record)
+
+    chop_thd = kinds.add_parser("chop_thd", help="THD of a chopped output, averaged over each chopper period")
+    chop_thd.add_argument("file")
+    chop_thd.add_argument("--fchop", type=float, default=10e3)
+    chop_thd.add_argument("--freq", type=float, default=5.0)
+    chop_thd.add_argument("--start", type=float, required=True)
+    chop_thd.add_argument("--periods", type=int, default=1)
+    chop_thd.add_argument("--name", default="thd_db")
+    chop_thd.set_defaults(run=_chop_thd)
+
+    step = kinds.add_parser("chop_step", help="DC gain, settling time and overshoot of a chopped output after an input step")
+    step.add_argument("file")
+    step.add_argument("--fchop", type=float, default=10e3)
+    step.add_argument("--step-time", type=float, required=True)
+    step.add_argument("--stop", type=float, required=True)
+    step.add_argument("--step", type=float, required=True)
+    step.add_argument("--tolerance", type=float, default=0.01)
+    step.set_defaults(run=_chop_step)
+
+    zero = kinds.add_parser("chop_zero", help="input-referred offset and ripple of a chopped output at zero input")
+    zero.add_argument("file")
+    zero.add_argument("--fchop", type=float, default=10e3)
+    zero.add_argument("--start", type=float, required=True)
+    zero.add_argument("--stop", type=float, required=True)
+    zero.add_argument("--gain", type=float, default=100.0)
+    zero.add_argument("--offset-name", default="offset_uv")
+    zero.add_argument("--ripple-name", default="ripple_mv")
+    zero.set_defaults(run=_chop_zero)
+
+    ripple_step = kinds.add_parser("ripple_step", help="ripple after an offset kick and the time until it stays below a threshold")
+    ripple_step.add_argument("file")
+    ripple_step.add_argument("--fchop", type=float, default=10e3)
+    ripple_step.add_argument("--kick", type=float, required=True)
+    ripple_step.add_argument("--stop", type=float, required=True)
+    ripple_step.add_argument("--threshold", type=float, default=2.0)
+    ripple_step.set_defaults(run=_ripple_step)
     return parser
 
 
