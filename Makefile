@@ -9,7 +9,7 @@ CHANNEL_BENCHES := ac thd noise cmrr power record powerup loop release cm_recove
 BLOCK_BENCHES := pr_dc pr_rest pr_dynamic ota_dc cmfb_range
 
 .PHONY: test pytest gds layout layout_plot signoff typical corners blocks model records tolerance caps crossings mismatch \
-	caps_matched datasheet_runs thd_points datasheet
+	caps_matched datasheet_runs thd_points datasheet chop_long
 
 # What CI runs: product tests, the layout, then every configuration in signoff/,
 # side by side, each into its own log.
@@ -154,3 +154,15 @@ datasheet:
 # Regenerate the capacitor array.
 caps:
 	python3 tools/make_caps.py
+
+# pemlin_chop's long records at tt, side by side: the 10 Hz tone over one whole
+# period and one whole 5 Hz period at 1 Vpp, recorded in runs/chop_long_tt.txt.
+# Each takes one to two hours.
+chop_long:
+	@mkdir -p runs build; \
+	for bench in record_long thd_long; do \
+	    { echo "== signoff sim tools/chop_long.toml $$bench --corner tt --samples 0"; \
+	      signoff sim tools/chop_long.toml $$bench --corner tt --samples 0; echo "exit $$?"; \
+	    } > build/chop_long.$$bench.txt 2>&1 & \
+	done; wait; cat build/chop_long.record_long.txt build/chop_long.thd_long.txt > runs/chop_long_tt.txt; \
+	cat runs/chop_long_tt.txt

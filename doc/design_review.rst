@@ -222,3 +222,67 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
        the channel's wiring.
      - Now: the model bench, with model_rectified and model_third at tt and
        fast.
+
+Chopper variant
+---------------
+
+Two cases of the plan concern pemlin_chop, which is a schematic with estimated
+wire loads at this cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E2
+     - A chopper at only the folding nodes leaves the PMOS current sources in
+       baseband, about 40 uV sigma at the input; one at the input pair's
+       drains leaves the NMOS sinks, about 100 uV sigma with their flicker.
+       The ripple loop sees only what is chopped, so chop_offset fails by 4 to
+       10 times.
+     - serious
+     - pemlin_ota_chop has choppers at both low-impedance pairs, the folding
+       nodes and the PMOS cascodes' sources, on the same phases. Both make
+       before they break, because opening a folding node stops a current
+       source (doc/failures/chop_folding_node_gap.md). The noise estimate
+       removes flicker only for the devices ahead of the folding chopper.
+     - Now: chop_offset and chop_ripple over 10 mismatch samples at tt, and
+       chop_ripple_held beside them; ota_dc prints the offset in each static
+       phase; chop_noise. Later: corners of the offset, and the drawn cell.
+   * - E4
+     - A pseudo-resistor across the chopped Cf has its far end stepping by the
+       output every half period; S rides the peaks, a rectified femtoampere
+       current lifts the input common mode, and every edge is a fast step on a
+       femtoampere node.
+     - serious
+     - In pemlin_chop each pemlin_pr runs from its OTA input to vcm. Both ends
+       then stay within millivolts, and 4 f_chop Cf (about 3 nS at 8192 Hz)
+       dwarfs the pair's conductance, so the gain holds.
+     - Now: chop_gain, chop_gain_10hz and chop_function at every corner, whose
+       records run through every clock edge from power-up.
+
+Design decisions of the chopper variant:
+
+- f_chop is 8192 Hz. It sits above 20 times the 250 Hz band and far below
+  the folding pole (2.8 MHz at tt, 340 times f_chop), and its period, 2^-13 s,
+  is exact in binary, which the simulator's clock breakpoints need
+  (doc/failures/chop_pulse_breakpoint.md).
+- The main loop's bandwidth with 10 pF loads is about 3.9 kHz, below f_chop,
+  so the output recovers from each clock edge over most of a half period and
+  carries a ripple that grows with the signal. The figures of the chopped
+  records are taken on averages over whole chopper periods, as an ADC that
+  integrates over a chopper period sees the output.
+- A settle-controlled transmission gate across each feedback capacitor empties
+  it after power-up and gives the operating point a DC loop
+  (doc/failures/chop_operating_point.md).
+- The pseudo-resistors' wells are carried as capacitance in the schematic
+  (doc/failures/chop_well_diode_edges.md), and the chopped channel decks run
+  at abstol 1e-13 (doc/failures/chop_capacitor_array_abstol.md).
+- The ripple loop senses the output through 100 fF, demodulates with the same
+  phases and integrates on 4 pF; its correcting pair steers 60 nA between the
+  folding nodes. Its crossing is near 280 Hz, so it settles in a few
+  milliseconds and tracks the 10 Hz signal.

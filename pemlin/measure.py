@@ -469,16 +469,49 @@ def chopped_thd_db(time, v, f0, period, start, periods=1, harmonics=range(2, 11)
     return 10 * math.log10(distortion / fundamental), float(4 * math.sqrt(fundamental))
 
 
-def chopped_sinad_db(time, v, f0, period, start, stop):
-    """SINAD of the chopper-period averages of v over whole periods of f0."""
-    record, cycles = _chopped_spectrum(time, v, f0, period, start, stop)
+def tone_fit(time, v, f0, period, start, stop):
+    """Least-squares fit of DC and a tone at f0 to the chopper-period averages of
+    v over [start, stop]: the tone's complex amplitude, the DC and the residual."""
+    f0 = _number(f0, "f0", positive=True)
+    centres, means = period_means(time, v, period, start, stop)
+    if means.size < 8:
+        raise MeasureError(f"only {means.size} chopper periods in the window")
+    phase = 2 * math.pi * f0 * (centres - start)
+    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones_like(phase)))
+    (real, imaginary, dc), *_ = np.linalg.lstsq(basis, means, rcond=None)
+    residual = means - basis @ np.array([real, imaginary, dc])
+    return complex(real, -imaginary), float(dc), residual
 
-    # Signal against the rest
-    spectrum = np.fft.rfft(record) / record.size
-    signal = 2 * abs(spectrum[cycles]) ** 2
-    rest = np.mean(record ** 2) - signal
+
+def fitted_sinad_db(time, v, source, f0, period, start, stop):
+    """SINAD of v against its source: the tone's power in v over what a linear
+    fit on the source leaves, both on chopper-period averages over [start, stop].
+    Over whole periods of f0 this is the usual sine-fit SINAD."""
+    tone, _, _ = tone_fit(time, v, f0, period, start, stop)
+    _, source_means = period_means(time, source, period, start, stop)
+    _, means = period_means(time, v, period, start, stop)
+    basis = np.column_stack((source_means, np.ones_like(source_means)))
+    coefficients, *_ = np.linalg.lstsq(basis, means, rcond=None)
+    rest = np.mean((means - basis @ coefficients) ** 2)
+    signal = abs(tone) ** 2 / 2
     if signal <= 0:
         raise MeasureError(f"no component at {f0:g} Hz")
     if rest <= 0:
         raise MeasureError("no noise or distortion, SINAD is not finite")
     return 10 * math.log10(signal / rest)
+
+
+def level_thd_db(levels, harmonics=range(2, 8)):
+    """THD of one period of a sine given as its output at equally spaced phases."""
+    levels = np.asarray(levels, dtype=float)
+    harmonics = [int(h) for h in harmonics]
+    if levels.size < 2 * max(harmonics) + 2:
+        raise MeasureError(f"{levels.size} phases cannot hold harmonic {max(harmonics)}")
+    spectrum = np.fft.rfft(levels - levels.mean()) / levels.size
+    fundamental = abs(spectrum[1]) ** 2
+    distortion = sum(abs(spectrum[h]) ** 2 for h in harmonics)
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    if distortion <= 0:
+        raise MeasureError("no harmonic content, THD is not finite")
+    return 10 * math.log10(distortion / fundamental), float(4 * math.sqrt(fundamental))

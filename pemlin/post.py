@@ -1,6 +1,7 @@
 """Bench post-processing: python3 -m pemlin.post KIND FILE [options]."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -129,15 +130,15 @@ def _chop_record(options):
     time, vectors = _columns(_data_path(options.file), "time", (4,), "chop_record")
     vout, source, vin, iin = vectors
     period = 1 / options.fchop
-    sinad = measure.chopped_sinad_db(time, vout, options.freq, period, options.start, options.stop)
-    out_tone = measure.fourier_component(time, vout, options.freq, options.start, options.stop)
-    source_tone = measure.fourier_component(time, source, options.freq, options.start, options.stop)
-    vin_tone = measure.fourier_component(time, vin, options.freq, options.start, options.stop)
-    iin_tone = measure.fourier_component(time, iin, options.freq, options.start, options.stop)
+    window = (options.freq, period, options.start, options.stop)
+    out_tone, _, _ = measure.tone_fit(time, vout, *window)
+    source_tone, _, _ = measure.tone_fit(time, source, *window)
+    vin_tone, _, _ = measure.tone_fit(time, vin, *window)
+    iin_tone, _, _ = measure.tone_fit(time, iin, *window)
     if source_tone == 0 or iin_tone == 0:
         raise PostError(f"{options.file}: no {options.freq:g} Hz component in the source or the input current")
     return [
-        ("sinad_db", sinad),
+        ("sinad_db", measure.fitted_sinad_db(time, vout, source, *window)),
         ("gain_db", 20 * np.log10(abs(out_tone / source_tone))),
         ("zin_mohm", 1e-6 * abs(vin_tone / iin_tone)),
     ]
@@ -147,6 +148,17 @@ def _chop_thd(options):
     time, vectors = _columns(_data_path(options.file), "time", (1,), "chop_thd")
     figure, swing = measure.chopped_thd_db(
         time, vectors[0], options.freq, 1 / options.fchop, options.start, options.periods)
+    return [(options.name, figure), ("vout_vpp", swing)]
+
+
+def _chop_levels(options):
+    time, vectors = _columns(_data_path(options.file), "time", (1,), "chop_levels")
+    period = 1 / options.fchop
+    levels = []
+    for index in range(options.count):
+        end = options.first + (index + 1) * options.hold
+        levels.append(measure.window_mean(time, vectors[0], end - options.average * period, end))
+    figure, swing = measure.level_thd_db(levels)
     return [(options.name, figure), ("vout_vpp", swing)]
 
 
@@ -162,20 +174,27 @@ def _chop_step(options):
 
 
 def _chop_zero(options):
-    time, vectors = _columns(_data_path(options.file), "time", (1,), "chop_zero")
+    time, vectors = _columns(_data_path(options.file), "time", (1, 3), "chop_zero")
     period = 1 / options.fchop
     mean = measure.window_mean(time, vectors[0], options.start, options.stop)
     ripples = measure.period_ripple_mv(time, vectors[0], period, options.start, options.stop)
-    return [
+    figures = [
         (options.offset_name, 1e6 * mean / options.gain),
         (options.ripple_name, float(ripples.max())),
     ]
+
+    # Supply and clock pin power, when the record has them
+    if len(vectors) == 3:
+        supply = measure.window_mean(time, vectors[1], options.start, options.stop)
+        clock = measure.window_mean(time, vectors[2], options.start, options.stop)
+        figures += [("power_uw", 1e6 * (supply + clock)), ("clock_pin_nw", 1e9 * clock)]
+    return figures
 
 
 def _ripple_step(options):
     time, vectors = _columns(_data_path(options.file), "time", (1,), "ripple_step")
     period = 1 / options.fchop
-    count = round((options.stop - options.kick) / period)
+    count = math.floor((options.stop - options.kick) / period + measure.WHOLE_PERIOD_TOLERANCE)
     ripples = measure.period_ripple_mv(time, vectors[0], period, options.kick, options.kick + count * period)
     tail = max(1, count // 10)
     outside = np.flatnonzero(ripples > options.threshold)
@@ -269,6 +288,16 @@ def _parser():
     chop_thd.add_argument("--periods", type=int, default=1)
     chop_thd.add_argument("--name", default="thd_db")
     chop_thd.set_defaults(run=_chop_thd)
+
+    levels = kinds.add_parser("chop_levels", help="THD of a sine from a chopped output's averages at equally spaced phases")
+    levels.add_argument("file")
+    levels.add_argument("--fchop", type=float, default=10e3)
+    levels.add_argument("--first", type=float, required=True, help="start of the first level, s")
+    levels.add_argument("--hold", type=float, required=True, help="time each level is held, s")
+    levels.add_argument("--count", type=int, default=16)
+    levels.add_argument("--average", type=int, default=2, help="chopper periods averaged at the end of each level")
+    levels.add_argument("--name", default="thd_db")
+    levels.set_defaults(run=_chop_levels)
 
     step = kinds.add_parser("chop_step", help="DC gain, settling time and overshoot of a chopped output after an input step")
     step.add_argument("file")

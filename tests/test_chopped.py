@@ -6,12 +6,14 @@ import pytest
 
 from pemlin.measure import (
     MeasureError,
-    chopped_sinad_db,
     chopped_thd_db,
+    fitted_sinad_db,
     fourier_component,
+    level_thd_db,
     period_means,
     period_ripple_mv,
     step_settling,
+    tone_fit,
     window_mean,
 )
 
@@ -118,21 +120,53 @@ def test_period_ripple_picks_the_worst_period():
 
 # SINAD and THD of period averages
 
-def test_chopped_sinad_ignores_ripple_and_keeps_distortion():
+def test_fitted_sinad_ignores_ripple_and_keeps_distortion():
     time = crowded_time(0.12, base_step=10e-6)
-    tone = 0.2 * np.sin(2 * math.pi * 10 * time)
+    source = 0.002 + 0.002 * np.sin(2 * math.pi * 10 * time)
     third = 0.002 * np.sin(2 * math.pi * 30 * time)
-    value = 0.2 + tone + third + triangle(time, 0.05) + spikes(time, 0.01)
+    value = 100 * source + third + triangle(time, 0.05) + spikes(time, 0.01)
     expected = 20 * math.log10(0.2 / 0.002)
-    assert chopped_sinad_db(time, value, 10, PERIOD, 0.01, 0.11) == pytest.approx(expected, abs=0.2)
+    assert fitted_sinad_db(time, value, source, 10, PERIOD, 0.01, 0.11) == pytest.approx(expected, abs=0.2)
 
 
-def test_chopped_sinad_halves_with_twice_the_distortion():
+def test_fitted_sinad_halves_with_twice_the_distortion():
     time = crowded_time(0.12, base_step=10e-6)
-    tone = 0.2 * np.sin(2 * math.pi * 10 * time)
-    one = chopped_sinad_db(time, tone + 0.002 * np.sin(2 * math.pi * 30 * time), 10, PERIOD, 0.01, 0.11)
-    two = chopped_sinad_db(time, tone + 0.004 * np.sin(2 * math.pi * 30 * time), 10, PERIOD, 0.01, 0.11)
+    source = 0.002 * np.sin(2 * math.pi * 10 * time)
+    tone = 100 * source
+    one = fitted_sinad_db(time, tone + 0.002 * np.sin(2 * math.pi * 30 * time), source, 10, PERIOD, 0.01, 0.11)
+    two = fitted_sinad_db(time, tone + 0.004 * np.sin(2 * math.pi * 30 * time), source, 10, PERIOD, 0.01, 0.11)
     assert one - two == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+def test_fitted_sinad_over_part_of_a_period_sees_a_residual():
+    time = crowded_time(0.04, base_step=10e-6)
+    source = 0.002 + 0.002 * np.sin(2 * math.pi * 10 * time)
+    clean = fitted_sinad_db(time, 100 * source + 1e-6 * np.sin(2 * math.pi * 1e3 * time), source, 10, PERIOD, 0.01, 0.035)
+    spoiled = fitted_sinad_db(time, 100 * source + 0.002 * np.sin(2 * math.pi * 170 * time), source, 10, PERIOD, 0.01, 0.035)
+    assert clean > 80
+    assert spoiled == pytest.approx(20 * math.log10(0.2 / 0.002), abs=1.0)
+
+
+def test_tone_fit_over_a_quarter_period():
+    time = crowded_time(0.04, base_step=10e-6)
+    value = 0.3 + 0.2 * np.sin(2 * math.pi * 10 * (time - 0.01) + 0.4) + triangle(time, 0.02)
+    tone, dc, residual = tone_fit(time, value, 10, PERIOD, 0.01, 0.035)
+    assert abs(tone) == pytest.approx(0.2, rel=2e-3)
+    assert dc == pytest.approx(0.3, abs=1e-3)
+    assert np.max(np.abs(residual)) < 1e-3
+
+
+def test_level_thd_of_known_harmonics():
+    phase = 2 * math.pi * np.arange(16) / 16
+    levels = 0.5 * (np.sin(phase) + 0.004 * np.sin(2 * phase) + 0.003 * np.sin(3 * phase)) + 0.1
+    figure, swing = level_thd_db(levels)
+    assert figure == pytest.approx(20 * math.log10(0.005), abs=0.01)
+    assert swing == pytest.approx(1.0, rel=1e-6)
+
+
+def test_level_thd_needs_enough_phases():
+    with pytest.raises(MeasureError, match="cannot hold harmonic"):
+        level_thd_db(np.sin(2 * math.pi * np.arange(8) / 8))
 
 
 def test_chopped_thd_of_known_harmonics():
@@ -144,10 +178,10 @@ def test_chopped_thd_of_known_harmonics():
     assert swing == pytest.approx(1.0, rel=1e-3)
 
 
-def test_chopped_sinad_needs_whole_tone_periods():
-    time = crowded_time(0.12, base_step=10e-6)
-    with pytest.raises(MeasureError, match="periods of 10 Hz"):
-        chopped_sinad_db(time, np.sin(2 * math.pi * 10 * time), 10, PERIOD, 0.01, 0.105)
+def test_period_means_need_whole_chopper_periods():
+    time = crowded_time(0.02, base_step=10e-6)
+    with pytest.raises(MeasureError, match="periods of"):
+        period_means(time, np.sin(2 * math.pi * 10 * time), PERIOD, 0.01, 0.01 + 10.5 * PERIOD)
 
 
 # Steps

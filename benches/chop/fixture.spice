@@ -1,19 +1,17 @@
-* pemlin_chop bench fixture: supply ramp, sensor, clock and loads around one channel xdut
+* pemlin_chop bench fixture: supply ramp, references, clock and loads around one channel xdut
+* The sensor is in benches/chop/bridge.spice, or in the deck itself.
 * Parameters below are defaults; ngspice keeps the last .param of a name, so a
 * deck overrides them after including this file.
 
-.param dc_in=0 tone_amp=0 tone_freq=10 tone_delay=0
-.param step_amp=0 step_time=1
 .param code2=1 code1=0 code0=0
 .param ramp=100u settle_end=1m start=0
 .param fchop=8192 clock_edge=2.9802322387695312e-08 clock_delay=0
 
 * supply, bias and references
 * Every transient starts from 0 V and ramps the supply and the bench's sources
-* together in 100 us. At full supply Newton finds no operating point of the
-* channel, whose outputs have no DC path to its inputs until the clock runs;
-* at 0 V it always converges. The ramp needs a time step of 1 us at most, or
-* ngspice stops at the kit's n-well diodes of the pseudo-resistors.
+* together in 100 us: at full supply Newton finds no operating point of the
+* channel, and at 0 V it always converges. The supply's corners every 2 us hold
+* the time step there while it rises.
 Vsup vdd 0 pwl(0 {start*vdd} {0.02*ramp} {(start+0.02*(1-start))*vdd}
 + {0.04*ramp} {(start+0.04*(1-start))*vdd} {0.06*ramp} {(start+0.06*(1-start))*vdd}
 + {0.08*ramp} {(start+0.08*(1-start))*vdd} {0.1*ramp} {(start+0.1*(1-start))*vdd}
@@ -60,22 +58,14 @@ Rsettle settlesource settle 10k
 Vclk clksource 0 pulse(0 {vdd} {clock_delay} {clock_edge} {clock_edge} {0.5/fchop-clock_edge} {1/fchop})
 Rclk clksource clk 10k
 
-* sensor: a resistive bridge seen as its Thevenin equivalent, 1 kohm per side
-* about the bridge's common mode at vcm; half of the DC input, the step and the
-* tone on each side
-Vbridge bridge 0 pwl(0 {start*vcm} {ramp} {vcm})
-Vsensep sensep1 bridge pwl(0 {dc_in/2} {step_time} {dc_in/2} {step_time+10u} {(dc_in+step_amp)/2})
-Vtonep sensep sensep1 dc 0 sin(0 {tone_amp/2} {tone_freq} {tone_delay})
-Rsensep sensep inp 1k noisy=0
-Vsensen sensen1 bridge pwl(0 {-dc_in/2} {step_time} {-dc_in/2} {step_time+10u} {-(dc_in+step_amp)/2})
-Vtonen sensen sensen1 dc 0 sin(0 {tone_amp/2} {tone_freq} {tone_delay} 0 180)
-Rsensen sensen inn 1k noisy=0
-
 * next stage
 Cloadp outp 0 10p
 Cloadn outn 0 10p
 
-* The operating point needs more than the default 100 Newton iterations. On the
-* supply ramp the step collapses at the kit's n-well diodes unless the truncation
-* error is held tighter than ngspice's default (trtol 7).
-.options method=gear itl1=1000 trtol=1
+* The operating point needs more than the default 100 Newton iterations, and
+* the supply ramp passes only with the truncation error held tighter than
+* ngspice's default (trtol 7).
+* At the configuration's abstol of 1e-18 A every clock edge takes bursts of
+* nanosecond steps on the 272 capacitor units' series resistors; the chopped
+* inputs carry their signal at f_chop through about 3 nS, so 1e-13 A serves.
+.options method=gear itl1=1000 trtol=1 abstol=1e-13

@@ -88,7 +88,7 @@ foreach phase $phases
   * phase beyond the dominant pole's; the next pole brings the first -45 degrees
   let excess = a_phase + 180/pi*atan(frequency/f_dominant)
   meas ac f_fold when excess=-45 fall=1
-  let fold_over_chop = f_fold/10k
+  let fold_over_chop = f_fold/8192
   echo "a_dc_db_phase{$phase} = $&a_dc_db"
   echo "f_dominant_phase{$phase}_hz = $&f_dominant"
   echo "f_unity_phase{$phase}_hz = $&f_unity"

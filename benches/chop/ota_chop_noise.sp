@@ -11,8 +11,11 @@ Rreference reference vcm 10k
 * differential input about a 0.6 V common mode
 Vinputcm inputcm 0 0.6
 Vdiff diff 0 0 ac 1
-Binp inp 0 V = V(inputcm) + 0.5*(V(diff) + 1e-4*V(servo))
-Binn inn 0 V = V(inputcm) - 0.5*(V(diff) + 1e-4*V(servo))
+Binp inpsource 0 V = V(inputcm) + 0.5*(V(diff) + 1e-4*V(servo))
+Binn innsource 0 V = V(inputcm) - 0.5*(V(diff) + 1e-4*V(servo))
+
+* input chopper, passing straight in phase 1, for its switches' thermal noise
+Xchopin inpsource innsource inp inn phase1 phase1b phase2 phase2b vdd 0 pemlin_chopper
 
 * slow DC servo, bench only
 * The servo holds v(outp)-v(outn) at v(target) at DC. Its gain of 1e3 makes the
@@ -193,13 +196,36 @@ else
   let corner = exp(ln(frequency[k-1]) + t*(ln(frequency[k]) - ln(frequency[k-1])))
 end
 echo "unchopped_corner_hz = $&corner"
+* corner of the chopped devices' flicker alone
+let r = ln(sqrt(abs(flicker_in^2 - unchopped_in^2) + 1e-60)/white_10k)
+let k = 0
+while k lt last
+  if r[k] lt 0
+    break
+  end
+  let k = k + 1
+end
+if k eq 0
+  let corner_chopped = frequency[0]*exp(2*r[0])
+else
+  let t = r[k-1]/(r[k-1] - r[k])
+  let corner_chopped = exp(ln(frequency[k-1]) + t*(ln(frequency[k]) - ln(frequency[k-1])))
+end
+echo "chopped_corner_hz = $&corner_chopped"
 
-* chopped estimate, 0.5 to 250 Hz: the white floor and the unchopped flicker
-* Chopping at 10 kHz, far above the 1/f corner and far below the folding pole,
-* leaves the white floor in place; the unchopped flicker is taken as 1/f from 1 Hz.
+* chopped estimate, 0.5 to 250 Hz
+* Square-wave chopping at f_chop = 8192 Hz folds each odd harmonic k of f_chop
+* to the band with weight 8/(k pi)^2. Those weights sum to one on the white
+* floor, and on the chopped devices' 1/f noise of corner f_k they add
+* 0.8525 f_k/f_chop of the floor. The unchopped flicker (cascodes and switches)
+* stays in the band and is taken as 1/f from 1 Hz. In the channel, Cin, Cf and
+* the input node's 0.13 pF raise the OTA's input noise by (Cin + Cf + Cp)/Cin,
+* 1.023. The input chopper's switches are in the path above; the bridge's and
+* the pseudo-resistors' noise are not in this estimate.
 let y = unchopped_in
 let unchopped_1 = exp(ln(y[k1-1]) + t1*(ln(y[k1]) - ln(y[k1-1])))
-let chopped_uv = 1e6*sqrt(white_10k^2*249.5 + unchopped_1^2*ln(500))
+let folded = 1 + 0.8525*corner_chopped/8192
+let chopped_uv = 1.023e6*sqrt(white_10k^2*folded*249.5 + unchopped_1^2*ln(500))
 echo "chopped_0p5_250_uvrms = $&chopped_uv"
 
 * groups, input-referred: white at 10 kHz and flicker at 1 Hz

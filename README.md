@@ -100,6 +100,38 @@ The extraction gives xp and xn within 2.2 fF of each other (466.5 and 468.8 fF),
 
 Hold settle high for at least 20 ms after power-up and after any electrode-offset step. With settle low the input nodes recharge only through the pseudo-resistors' femtoamperes, which takes minutes. The output restarts from the input's value at the moment settle falls, so a signal present then appears as an offset that decays with the high-pass time constant.
 
+## pemlin_chop, the DC-coupled chopper variant
+
+pemlin_chop is a second channel cell for DC-coupled sensors, such as a resistive bridge, where the AC-coupled channel's high-pass corner would remove the signal. It is built from the same leaves as a capacitively coupled chopper amplifier with a ripple-reduction loop, and its gain of 100 holds from DC. At this cut it is a schematic in first-cut sg13_hv transistors with estimated wire loads (the kit's cparasitic); it is not drawn, and its corners, mismatch beyond the offset and ripple, layout, faults and model come next.
+
+```
+ inp ─[chopper in]─ Cin ─ xp ─┬─ pemlin_ota_chop (choppers at the folding nodes ─ outp/outn
+ inn ─[chopper in]─ Cin ─ xn ─┤        and the PMOS cascodes' sources)
+                              │        ▲ correction into the folding nodes
+                              │   pemlin_rrl ◄── outp, outn (sense, demodulate, integrate)
+            Cf ─[chopper fb]──┘ ◄── outp/outn
+            pemlin_pr from each OTA input to vcm; settle also shorts each Cf
+ pemlin_clock: clk pin ─► non-overlapping phase1, phase2 and complements ─► every chopper
+```
+
+The input chopper moves the sensor's DC and low-frequency signal to f_chop ahead of Cin. The choppers inside the OTA demodulate it at both low-impedance node pairs, so that the input pair, the NMOS sinks and the PMOS sources all leave their offset and flicker at f_chop, and the feedback chopper modulates the output again ahead of Cf. The ripple loop senses the output through 100 fF, demodulates it with the same phases, integrates it on 4 pF and steers up to 58 nA between the folding nodes until the input pair's chopped offset leaves no ripple. f_chop is 8192 Hz: above 20 times the 250 Hz band, 340 times below the 2.8 MHz folding pole, and a period of 2^-13 s that the simulator's clock breakpoints need (doc/failures/chop_pulse_breakpoint.md). The main loop's bandwidth with 10 pF loads is 3.9 kHz, below f_chop, so the output recovers from each clock edge over most of a half period and carries a ripple that grows with the signal, about 3% of the output at tt in the step bench; the channel figures below are taken on averages over whole chopper periods, as an ADC that integrates over a chopper period sees the output.
+
+| pin | direction | description |
+|---|---|---|
+| inp, inn, outp, outn, vcm, ibias, c2, c1, c0, vdd, vss | | as pemlin_channel, with inp and inn DC-coupled |
+| settle | in | high after power-up: shorts each pseudo-resistor and each feedback capacitor |
+| clk | in | CMOS clock at f_chop = 8192 Hz, duty cycle 50%, edges of a few tens of ns |
+
+### Results
+
+Figures from `signoff run signoff/pemlin_chop.toml` on the schematic (tt at 1.8 V and 27 C, slow and fast as for the channel), every one a row of the project's own: the specification names none for this variant. Every channel bench starts from a supply ramp at 0 V (benches/chop/fixture.spice) with the bridge of 1 kohm a side (benches/chop/bridge.spice).
+
+RESULTS_TABLE
+
+The noise figure is an estimate, not a simulation of the chopped channel: ngspice has no periodic noise analysis and its devices are silent in transient. benches/chop/ota_chop_noise.sp runs .noise of pemlin_ota_chop with the input chopper, held in phase 1, removes flicker for the devices ahead of the folding chopper, adds back the folded share of their flicker (0.8525 f_k/f_chop of the floor) and the cascodes' flicker, which stays in the band, and scales by (Cin + Cf + Cp)/Cin. The bridge's and the pseudo-resistors' noise are not in it.
+
+CI's records are short. chop_function fits its figure over 200 chopper periods (a quarter of the tone's period), and chop_thd takes the static transfer at 16 phases of the 5 Hz sine. `make chop_long` runs one whole tone period of each at tt, into runs/chop_long_tt.txt: LONG_RESULTS.
+
 ## Using it
 
 ```
@@ -125,14 +157,15 @@ On a clean clone with an empty HOME, .ci/run took 593 s on this machine's 8 core
 | make caps_matched | cmrr over 30 samples on the schematic with and without capacitor mismatch, into runs/cmrr_caps_matched_tt.txt |
 | make tolerance | pr_dc with gmin and abstol ten times lower and thd with reltol ten times tighter, into runs/ |
 | make caps | regenerates design/pemlin_caps.spice |
+| make chop_long | pemlin_chop's long records at tt, one whole 10 Hz and one whole 5 Hz period, into runs/chop_long_tt.txt |
 
 | folder | contents |
 |---|---|
-| design/ | one SPICE subcircuit per block, and the two channel top levels |
+| design/ | one SPICE subcircuit per block, and the channel top levels (pemlin_channel, pemlin_channel_conv, pemlin_chop) |
 | layout/ | the layout script, one module per block and the top cell |
-| benches/ | ngspice decks, the bench fixture and the channel includes |
+| benches/ | ngspice decks, the bench fixture and the channel includes; benches/chop/ for pemlin_chop |
 | pemlin/ | THD, SINAD, corner-frequency, phase-margin, settling and recovery extraction for the benches' post scripts; the channel model (model.py), its block runs (blocks.py), its command bench (model_bench.py) and its records (records.py) |
-| signoff/ | the two configurations, the specification's limits and the pending list |
+| signoff/ | the three configurations, the limits files and the pending list |
 | tests/ | pytest cases, their generated inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review, notes on design failures and plots |
 | runs/ | recorded runs too long or too special for CI |
