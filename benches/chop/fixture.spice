@@ -38,9 +38,12 @@ Vsup vdd 0 pwl(0 {start*vdd} {0.02*ramp} {(start+0.02*(1-start))*vdd}
 + {0.92*ramp} {(start+0.92*(1-start))*vdd} {0.94*ramp} {(start+0.94*(1-start))*vdd}
 + {0.96*ramp} {(start+0.96*(1-start))*vdd} {0.98*ramp} {(start+0.98*(1-start))*vdd}
 + {1*ramp} {(start+1*(1-start))*vdd})
-Ibias ibias 0 pwl(0 {start*100n} {ramp} 100n)
+* The bias current reaches 80 nA with the supply and 100 nA half a ramp later,
+* on a 20 pF pin: with the full current at the end of the ramp on 2 pF, ngspice
+* stopped there at the slow corner.
+Ibias ibias 0 pwl(0 {start*100n} {ramp} {start*100n+(1-start)*80n} {1.5*ramp} 100n)
 Rbias ibias 0 1G
-Cbias ibias 0 2p
+Cbias ibias 0 20p
 Vvcm vcmsource 0 pwl(0 {start*vcm} {ramp} {vcm})
 Rvcm vcmsource vcm 10k
 

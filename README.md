@@ -102,7 +102,7 @@ Hold settle high for at least 20 ms after power-up and after any electrode-offse
 
 ## pemlin_chop, the DC-coupled chopper variant
 
-pemlin_chop is a second channel cell for DC-coupled sensors, such as a resistive bridge, where the AC-coupled channel's high-pass corner would remove the signal. It is built from the same leaves as a capacitively coupled chopper amplifier with a ripple-reduction loop, and its gain of 100 holds from DC. At this cut it is a schematic in first-cut sg13_hv transistors with estimated wire loads (the kit's cparasitic); it is not drawn, and its corners, mismatch beyond the offset and ripple, layout, faults and model come next.
+pemlin_chop is a second channel cell for DC-coupled sensors, such as a resistive bridge, where the AC-coupled channel's high-pass corner would remove the signal. It is built from the same leaves as a capacitively coupled chopper amplifier with a ripple-reduction loop, and its gain of 100 holds from DC. At this cut it is a schematic in first-cut sg13_hv transistors with estimated wire loads (the kit's cparasitic); it is not drawn, and its layout, faults, model and mismatch runs at slow and fast come next (signoff/pending).
 
 ```
  inp ─[chopper in]─ Cin ─ xp ─┬─ pemlin_ota_chop (choppers at the folding nodes ─ outp/outn
@@ -194,4 +194,6 @@ The pseudo-resistor carries femtoamperes, so gmin and abstol are 1e-18 in both c
 
 The loop bench cuts both loops at the OTA outputs with the CMFB's Miller capacitors on the driver side, so that the Miller loop stays closed (doc/failures/common_mode_loop_cut.md).
 
-pemlin has no logic, so no logic bench, flow or logic fault applies.
+The pemlin_chop benches start at 0 V and ramp the supply, bias, vcm, code, settle and bridge in 100 us, because Newton finds no operating point of the chopped channel at full supply (doc/failures/chop_operating_point.md). Their fixture sets trtol 1, which the ramp needs, and abstol 1e-13 in place of the configuration's 1e-18, at which every clock edge crawls through the capacitor array's series resistors (doc/failures/chop_capacitor_array_abstol.md); the block benches of pemlin_chop keep 1e-18. A chopped transient takes about 360 time points per clock period and 20 to 40 s of one core per simulated millisecond, so CI's records run 3 to 33 ms.
+
+pemlin has no logic, so no logic bench, flow or logic fault applies. The chopper's phase generator, pemlin_clock, is a few sg13_hv gates in the schematic, not synthesised logic.
