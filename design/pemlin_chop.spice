@@ -2,7 +2,7 @@
 * The input chopper moves the sensor's DC and low-frequency signal to f_chop ahead of
 * the input capacitors, the OTA demodulates it at its folding nodes, and the feedback
 * chopper modulates the output again ahead of the feedback capacitors, so the gain
-* Cin/Cf holds from DC. Estimated wire loads and well diodes stand in for the layout.
+* Cin/Cf holds from DC. Estimated wire loads and well capacitances stand in for the layout.
 .subckt pemlin_chop inp inn outp outn vcm ibias c2 c1 c0 settle clk vdd vss
 
 * bias and clock
@@ -26,7 +26,7 @@ Xcaps cinp cinn xp xn fbp fbn vss pemlin_caps
 * pseudo-resistors from each OTA input to vcm
 * Across the chopped feedback capacitor the far end of a pseudo-resistor would step
 * by the output every half period; from the input to vcm both ends stay within
-* millivolts, and its conductance is tiny against 4 f_chop Cf (about 4 nS).
+* millivolts, and its conductance is tiny against 4 f_chop Cf (3.3 nS at 8192 Hz).
 Xprp xp vcm sp wp xpbias vdd vss ibias vbn c2 c1 c0 settle pemlin_pr
 Xprn xn vcm sn wn xnbias vdd vss ibias vbn c2 c1 c0 settle pemlin_pr
 

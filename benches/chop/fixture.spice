@@ -39,9 +39,11 @@ Vsup vdd 0 pwl(0 {start*vdd} {0.02*ramp} {(start+0.02*(1-start))*vdd}
 + {0.96*ramp} {(start+0.96*(1-start))*vdd} {0.98*ramp} {(start+0.98*(1-start))*vdd}
 + {1*ramp} {(start+1*(1-start))*vdd})
 * The bias current reaches 80 nA with the supply and 100 nA half a ramp later,
-* on a 20 pF pin: with the full current at the end of the ramp on 2 pF, ngspice
-* stopped there at the slow corner.
-Ibias ibias 0 pwl(0 {start*100n} {ramp} {start*100n+(1-start)*80n} {1.5*ramp} 100n)
+* on a 20 pF pin, from a sink that needs 0.1 V or so across it, as a transistor
+* sink does: an ideal source stopped ngspice on the ramp at the slow corner,
+* where the reference diode cannot yet carry it and the pin would go negative.
+Vbiasramp biasramp 0 pwl(0 {start} {ramp} {start+(1-start)*0.8} {1.5*ramp} 1)
+Bbias ibias 0 I = 100n * V(biasramp) * (1 - exp(-max(V(ibias), 0) / 0.025))
 Rbias ibias 0 1G
 Cbias ibias 0 20p
 Vvcm vcmsource 0 pwl(0 {start*vcm} {ramp} {vcm})
