@@ -1,10 +1,10 @@
 * pemlin_chop long THD record: one whole period of a 5 Hz tone at 1 Vpp output
-* The tone is f_chop/1640 (4.995 Hz), 10 mVpp differential with no DC, and the
+* The tone is f_chop/1640 (4.995 Hz), 5 mV differential peak with no DC, and the
 * window is its one period from 8 ms after power-up; make chop_long.
 
 .include benches/chop/fixture.spice
 .include benches/chop/bridge.spice
-.param settle_end=0.5m tone_amp=10m tone_freq={fchop/1640}
+.param settle_end=0.5m tone_amp=5m tone_freq={fchop/1640}
 
 Xdut inp inn outp outn vcm ibias c2 c1 c0 settle clk vdd 0 pemlin_chop
 .include design/pemlin_chop.spice

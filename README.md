@@ -124,22 +124,49 @@ The input chopper moves the sensor's DC and low-frequency signal to f_chop ahead
 
 ### Results
 
-Figures from `signoff run signoff/pemlin_chop.toml` on the schematic (tt at 1.8 V and 27 C, slow and fast as for the channel), every one a row of the project's own: the specification names none for this variant. Every channel bench starts from a supply ramp at 0 V (benches/chop/fixture.spice) with the bridge of 1 kohm a side (benches/chop/bridge.spice).
+Figures from `signoff run signoff/pemlin_chop.toml` in the clean-clone CI run, on the schematic (tt at 1.8 V and 27 C, slow and fast as for the channel), every one a row of the project's own: the specification names none for this variant. The configuration ends SIGNOFF PASS. Offset, ripple and held ripple are 10 mismatch samples at tt. Every channel bench starts from a supply ramp at 0 V (benches/chop/fixture.spice) with the bridge of 1 kohm a side (benches/chop/bridge.spice).
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast | bench | status |
+|---|---|---|---|---|---|---|
+| function: SINAD of the 9.99 Hz tone on 2 mV DC | at least 40 dB | 60.70 | 61.17 | 59.65 | record | met |
+| function from power-up, tt | at least 40 dB | 60.70 |  |  | record | met |
+| DC gain, 1 mV step | 39.5 to 40.5 dB | 39.80 | 39.78 | 39.81 | step | met |
+| gain at 9.99 Hz | 39.5 to 40.5 dB | 39.80 | 39.78 | 39.80 | record | met |
+| input offset, 10 samples (least to greatest) | ±10 uV | -5.85 to 2.39 |  |  | zero | met |
+| ripple at f_chop, ripple loop on, worst of 10 samples | at most 5 mVpp | 0.128 to 1.12 |  |  | zero | met |
+| ripple with the ripple loop held, 10 samples (stretch) | at most 5 mVpp | 1.15 to 104.2 | | | zero_held | missed, printed to show the loop |
+| input noise, 0.5 to 250 Hz (estimate) | at most 1.5 uVrms | 0.700 | 0.684 | 0.788 | ota_noise | met |
+| THD at 5 Hz, 1 Vpp, static transfer | at most -40 dB | -77.98 | -79.60 | -69.47 | levels | met |
+| input impedance at 9.99 Hz, differential | at least 5 Mohm | 6.28 | 5.69 | 7.04 | record | met |
+| power at 1.8 V | at most 11 uW | 7.39 |  |  | zero | met |
+| settling after the input step, to 1% | at most 0.5 ms | 0.244 | 0.244 | 0.244 | step | met |
+| overshoot after the input step | at most 5% | 0.000815 | 0.000417 | 0.00104 | step | met |
+| ripple loop settling after a 5 nA kick | at most 3.5 ms | 1.83 | 1.83 | 1.95 | step | met |
+| ripple 6 ms after power-up | at most 5 mVpp | 0.0442 | 0.0852 | 0.179 | zero | met |
+| common-mode recovery after a 5 uA kick | at most 2 ms | 0.0256 | 0.0311 | 0.0272 | zero_held | met |
+| common-mode ripple left after the kick | at most 1 mV | 0.272 | 0.164 | 0.387 | zero_held | met |
+| gap between the phases | at least 5 ns | 17.21 | 21.95 | 15.36 | clock | met |
+| both phases high at once | at most 0.1 V | 0.000385 | 0.000196 | 0.000592 | clock | met |
+| folding pole over f_chop | at least 4 | 342.5 | 344.0 | 334.2 | ota_ac | met |
+| phase margin of the main loop | at least 60 deg | 89.95 | 89.95 | 89.96 | ota_ac | met |
+| OTA gain over the output swing | at least 80 dB | 96.44 | 101.4 | 85.62 | ota_dc | met |
+| ripple loop's correction range | at least 30 nA | 57.63 | 56.95 | 58.59 | rrl_open | met |
+| ripple loop's correction sign | 1 | 1 | 1 | 1 | rrl_open | met |
 
 The noise figure is an estimate, not a simulation of the chopped channel: ngspice has no periodic noise analysis and its devices are silent in transient. benches/chop/ota_chop_noise.sp runs .noise of pemlin_ota_chop with the input chopper, held in phase 1, removes flicker for the devices ahead of the folding chopper, adds back the folded share of their flicker (0.8525 f_k/f_chop of the floor) and the cascodes' flicker, which stays in the band, and scales by (Cin + Cf + Cp)/Cin. The bridge's and the pseudo-resistors' noise are not in it.
 
-CI's records are short. chop_function fits its figure over 200 chopper periods (a quarter of the tone's period), and chop_thd takes the static transfer at 16 phases of the 5 Hz sine. `make chop_long` runs one whole tone period of each at tt, into runs/chop_long_tt.txt: LONG_RESULTS.
+The held-ripple row's sample figures come from each sample's first post script in the CI run (build/signoff/pemlin_chop/spec/zero_held/tt_sample_N/post.log). signoff took no value from 4 of the 10 samples, because the common-mode recovery that the same bench then measures looks at each output alone, and the held ripple keeps each output tens of millivolts from vcm; that item is on signoff/pending. The nominal runs measure 0.005 to 0.014 mVpp with the loop held, since the schematic without mismatch has no offset to chop.
+
+CI's records are short. chop_function fits its figure over 200 chopper periods, a quarter of the tone's period, and chop_thd takes the static transfer at 16 phases of the 5 Hz sine. `make chop_long` runs one whole period of each at tt, into runs/chop_long_tt.txt. Over the whole 9.99 Hz period, whose input sweeps 0 to 4 mV, SINAD is 51.1 dB, the gain 39.80 dB and the input impedance 6.37 Mohm (schematic): the quarter-period window reads about 10 dB better, and both meet the 40 dB row. The recorded 5 Hz run drove twice the intended amplitude through a deck error and clipped at 1.81 Vpp; the deck is corrected and the 1 Vpp run is not made yet (signoff/pending).
 
 ## Using it
 
 ```
 .ci/run          # install the Python packages, check the tools, then make test
-make test        # pytest, the GDS, then signoff run on both configurations side by side
+make test        # pytest, the GDS, then signoff run on every configuration side by side
 ```
 
-On a clean clone with an empty HOME, .ci/run took 593 s on this machine's 8 cores, with the two configurations side by side: signoff/pemlin.toml spends 458 s on its rows (the model bench is the longest) and 120 s on its two faults, and signoff/pemlin_channel.toml under 40 s on DRC, LVS, extraction, its row and its fault.
+On a clean clone with an empty HOME, .ci/run took 2671 s (44.5 min) on this machine's 8 cores, with the three configurations side by side and one long record of `make chop_long` running on a ninth process for most of that time. signoff/pemlin_chop.toml spends 2652 s on its rows: its three 32.5 ms tone records and its 20 mismatch runs, at 20 to 40 s of one core per simulated millisecond, set the time. signoff/pemlin.toml spends 1080 s on its rows and 240 s on its two faults, and signoff/pemlin_channel.toml under a minute on DRC, LVS, extraction, its row and its fault. This is over the 30-minute aim, and it stands on signoff/pending.
 
 | target | what it does |
 |---|---|
