@@ -166,7 +166,7 @@ CI's records are short. chop_function fits its figure over 200 chopper periods, 
 make test        # pytest, the GDS, then signoff run on every configuration side by side
 ```
 
-On a clean clone with an empty HOME, .ci/run took 2671 s (44.5 min) on this machine's 8 cores, with the three configurations side by side and one long record of `make chop_long` running on a ninth process for most of that time. signoff/pemlin_chop.toml spends 2652 s on its rows: its three 32.5 ms tone records and its 20 mismatch runs, at 20 to 40 s of one core per simulated millisecond, set the time. signoff/pemlin.toml spends 1080 s on its rows and 240 s on its two faults, and signoff/pemlin_channel.toml under a minute on DRC, LVS, extraction, its row and its fault. This is over the 30-minute aim, and it stands on signoff/pending.
+On a clean clone with an empty HOME, .ci/run took 2195 s (36.6 min) on this machine's 8 cores, with the three configurations side by side. signoff/pemlin_chop.toml spends 2181 s on its rows: its three 32.5 ms tone records and its 20 mismatch runs, at 20 to 40 s of one core per simulated millisecond, set the time. signoff/pemlin.toml spends 876 s on its rows and 181 s on its two faults, and signoff/pemlin_channel.toml under a minute on DRC, LVS, extraction, its row and its fault. This is over the 30-minute aim, and it stands on signoff/pending. An earlier clean-clone run of the same benches, with a long record of `make chop_long` beside it, took 2671 s and gave the same figures.
 
 | target | what it does |
 |---|---|
