@@ -97,21 +97,31 @@ def _whole_periods(time, v, f0, settle, periods, least_per_period):
     return _uniform_record(time, v, settle, stop, periods * per_period), periods
 
 
-def thd_db(time, v, f0, settle=1.0, periods=4, harmonics=range(2, 11)):
+def _harmonic_orders(harmonics):
     harmonics = [int(h) for h in harmonics]
     if not harmonics or min(harmonics) < 2:
         raise MeasureError("harmonics must be orders of 2 or more")
-    record, periods = _whole_periods(time, v, f0, settle, periods, 64 * max(harmonics))
+    return harmonics
 
-    # Rectangular DFT, bin k*periods holds harmonic k
+
+def _thd_of_record(record, cycles, harmonics, missing):
+    """THD in dB of a record of whole periods, and its fundamental's power."""
+    # Rectangular DFT, bin k*cycles holds harmonic k
     spectrum = np.fft.rfft(record) / record.size
-    fundamental = abs(spectrum[periods]) ** 2
-    distortion = sum(abs(spectrum[h * periods]) ** 2 for h in harmonics)
+    fundamental = abs(spectrum[cycles]) ** 2
+    distortion = sum(abs(spectrum[h * cycles]) ** 2 for h in harmonics)
     if fundamental <= 0:
-        raise MeasureError(f"no component at {f0:g} Hz")
+        raise MeasureError(missing)
     if distortion <= 0:
         raise MeasureError("no harmonic content, THD is not finite")
-    return 10 * math.log10(distortion / fundamental)
+    return 10 * math.log10(distortion / fundamental), fundamental
+
+
+def thd_db(time, v, f0, settle=1.0, periods=4, harmonics=range(2, 11)):
+    harmonics = _harmonic_orders(harmonics)
+    record, periods = _whole_periods(time, v, f0, settle, periods, 64 * max(harmonics))
+    figure, _ = _thd_of_record(record, periods, harmonics, f"no component at {f0:g} Hz")
+    return figure
 
 
 def fundamental_vpp(time, v, f0, settle=1.0, periods=4):
@@ -357,33 +367,22 @@ def window_mean(time, v, start, stop):
     return float((ends[1] - ends[0]) / (stop - start))
 
 
+def _whole_count(count, start, stop, unit):
+    """count rounded, where the window [start, stop] holds a whole number of at least one."""
+    if round(count) < 1 or abs(count - round(count)) > WHOLE_PERIOD_TOLERANCE * max(1.0, count):
+        raise MeasureError(f"window {start:g} to {stop:g} s holds {count:.9g} periods of {unit}")
+    return round(count)
+
+
 def period_means(time, v, period, start, stop):
     """Averages of v over each whole period in [start, stop], and the centre of each."""
     time, v, start, stop = _window(time, v, start, stop)
     period = _number(period, "period", positive=True)
-    count = (stop - start) / period
-    if round(count) < 1 or abs(count - round(count)) > WHOLE_PERIOD_TOLERANCE * max(1.0, count):
-        raise MeasureError(f"window {start:g} to {stop:g} s holds {count:.9g} periods of {period:g} s")
-    edges = start + period * np.arange(round(count) + 1)
+    count = _whole_count((stop - start) / period, start, stop, f"{period:g} s")
+    edges = start + period * np.arange(count + 1)
     edges[-1] = stop
     integrals = _integral_to(time, v, _cumulative(time, v), edges)
     return 0.5 * (edges[1:] + edges[:-1]), np.diff(integrals) / np.diff(edges)
-
-
-def fourier_component(time, v, f0, start, stop):
-    """Complex amplitude of the f0 component of v over whole periods in [start, stop]."""
-    time, v, start, stop = _window(time, v, start, stop)
-    f0 = _number(f0, "f0", positive=True)
-    cycles = (stop - start) * f0
-    if round(cycles) < 1 or abs(cycles - round(cycles)) > WHOLE_PERIOD_TOLERANCE * max(1.0, cycles):
-        raise MeasureError(f"window {start:g} to {stop:g} s holds {cycles:.9g} periods of {f0:g} Hz")
-
-    # Native points inside the window, with its ends interpolated
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, v)
-    product = values * np.exp(-2j * math.pi * f0 * (grid - start))
-    return complex(2 * np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(grid)) / (stop - start))
 
 
 def period_ripple_mv(time, v, period, start, stop):
@@ -442,38 +441,25 @@ def _chopped_spectrum(time, v, f0, period, start, stop):
     """Spectrum of the averages of v over each chopper period, the output as an
     ADC that integrates over whole chopper periods sees it, and the tone's bin."""
     f0 = _number(f0, "f0", positive=True)
-    cycles = (stop - start) * f0
-    if round(cycles) < 1 or abs(cycles - round(cycles)) > WHOLE_PERIOD_TOLERANCE * max(1.0, cycles):
-        raise MeasureError(f"window {start:g} to {stop:g} s holds {cycles:.9g} periods of {f0:g} Hz")
+    cycles = _whole_count((stop - start) * f0, start, stop, f"{f0:g} Hz")
     _, means = period_means(time, v, period, start, stop)
-    return means - means.mean(), round(cycles)
+    return means - means.mean(), cycles
 
 
 def chopped_thd_db(time, v, f0, period, start, periods=1, harmonics=range(2, 11)):
     """THD and fundamental peak-to-peak of the chopper-period averages of v."""
-    harmonics = [int(h) for h in harmonics]
-    if not harmonics or min(harmonics) < 2:
-        raise MeasureError("harmonics must be orders of 2 or more")
+    harmonics = _harmonic_orders(harmonics)
     if int(periods) != periods or periods < 1:
         raise MeasureError(f"periods must be a whole number of at least 1, not {periods}")
     record, cycles = _chopped_spectrum(time, v, f0, period, start, start + periods / _number(f0, "f0", positive=True))
     if max(harmonics) * cycles >= record.size // 2:
         raise MeasureError(f"chopper periods too long for harmonic {max(harmonics)} of {f0:g} Hz")
-    spectrum = np.fft.rfft(record) / record.size
-    fundamental = abs(spectrum[cycles]) ** 2
-    distortion = sum(abs(spectrum[h * cycles]) ** 2 for h in harmonics)
-    if fundamental <= 0:
-        raise MeasureError(f"no component at {f0:g} Hz")
-    if distortion <= 0:
-        raise MeasureError("no harmonic content, THD is not finite")
-    return 10 * math.log10(distortion / fundamental), float(4 * math.sqrt(fundamental))
+    figure, fundamental = _thd_of_record(record, cycles, harmonics, f"no component at {f0:g} Hz")
+    return figure, float(4 * math.sqrt(fundamental))
 
 
-def tone_fit(time, v, f0, period, start, stop):
-    """Least-squares fit of DC and a tone at f0 to the chopper-period averages of
-    v over [start, stop]: the tone's complex amplitude, the DC and the residual."""
-    f0 = _number(f0, "f0", positive=True)
-    centres, means = period_means(time, v, period, start, stop)
+def _fit_tone(centres, means, f0, start):
+    """DC and a tone at f0 fitted to period averages: complex amplitude, DC, residual."""
     if means.size < 8:
         raise MeasureError(f"only {means.size} chopper periods in the window")
     phase = 2 * math.pi * f0 * (centres - start)
@@ -483,13 +469,22 @@ def tone_fit(time, v, f0, period, start, stop):
     return complex(real, -imaginary), float(dc), residual
 
 
+def tone_fit(time, v, f0, period, start, stop):
+    """Least-squares fit of DC and a tone at f0 to the chopper-period averages of
+    v over [start, stop]: the tone's complex amplitude, the DC and the residual."""
+    f0 = _number(f0, "f0", positive=True)
+    centres, means = period_means(time, v, period, start, stop)
+    return _fit_tone(centres, means, f0, start)
+
+
 def fitted_sinad_db(time, v, source, f0, period, start, stop):
     """SINAD of v against its source: the tone's power in v over what a linear
     fit on the source leaves, both on chopper-period averages over [start, stop].
     Over whole periods of f0 this is the usual sine-fit SINAD."""
-    tone, _, _ = tone_fit(time, v, f0, period, start, stop)
+    f0 = _number(f0, "f0", positive=True)
+    centres, means = period_means(time, v, period, start, stop)
     _, source_means = period_means(time, source, period, start, stop)
-    _, means = period_means(time, v, period, start, stop)
+    tone, _, _ = _fit_tone(centres, means, f0, start)
     basis = np.column_stack((source_means, np.ones_like(source_means)))
     coefficients, *_ = np.linalg.lstsq(basis, means, rcond=None)
     rest = np.mean((means - basis @ coefficients) ** 2)
@@ -504,14 +499,8 @@ def fitted_sinad_db(time, v, source, f0, period, start, stop):
 def level_thd_db(levels, harmonics=range(2, 8)):
     """THD of one period of a sine given as its output at equally spaced phases."""
     levels = np.asarray(levels, dtype=float)
-    harmonics = [int(h) for h in harmonics]
+    harmonics = _harmonic_orders(harmonics)
     if levels.size < 2 * max(harmonics) + 2:
         raise MeasureError(f"{levels.size} phases cannot hold harmonic {max(harmonics)}")
-    spectrum = np.fft.rfft(levels - levels.mean()) / levels.size
-    fundamental = abs(spectrum[1]) ** 2
-    distortion = sum(abs(spectrum[h]) ** 2 for h in harmonics)
-    if fundamental <= 0:
-        raise MeasureError("no fundamental")
-    if distortion <= 0:
-        raise MeasureError("no harmonic content, THD is not finite")
-    return 10 * math.log10(distortion / fundamental), float(4 * math.sqrt(fundamental))
+    figure, fundamental = _thd_of_record(levels - levels.mean(), 1, harmonics, "no fundamental")
+    return figure, float(4 * math.sqrt(fundamental))

@@ -208,6 +208,15 @@ def _ripple_step(options):
     ]
 
 
+def _chopped_kind(kinds, name, help_text, run):
+    """A chopped-record kind: its file and the chopping frequency."""
+    kind = kinds.add_parser(name, help=help_text)
+    kind.add_argument("file")
+    kind.add_argument("--fchop", type=float, default=10e3)
+    kind.set_defaults(run=run)
+    return kind
+
+
 def _parser():
     parser = _Parser(prog="python3 -m pemlin.post", description="Print bench figures as name = value.")
     kinds = parser.add_subparsers(dest="kind", required=True, parser_class=_Parser)
@@ -272,59 +281,41 @@ def _parser():
     recovery.add_argument("--ripple-name", default="ripple_mv")
     recovery.set_defaults(run=_recovery)
 
-    record = kinds.add_parser("chop_record", help="SINAD, gain and input impedance of a chopped channel's tone record")
-    record.add_argument("file")
-    record.add_argument("--fchop", type=float, default=10e3)
+    record = _chopped_kind(kinds, "chop_record", "SINAD, gain and input impedance of a chopped channel's tone record", _chop_record)
     record.add_argument("--freq", type=float, default=10.0)
     record.add_argument("--start", type=float, required=True)
     record.add_argument("--stop", type=float, required=True)
-    record.set_defaults(run=_chop_record)
 
-    chop_thd = kinds.add_parser("chop_thd", help="THD of a chopped output, averaged over each chopper period")
-    chop_thd.add_argument("file")
-    chop_thd.add_argument("--fchop", type=float, default=10e3)
+    chop_thd = _chopped_kind(kinds, "chop_thd", "THD of a chopped output, averaged over each chopper period", _chop_thd)
     chop_thd.add_argument("--freq", type=float, default=5.0)
     chop_thd.add_argument("--start", type=float, required=True)
     chop_thd.add_argument("--periods", type=int, default=1)
     chop_thd.add_argument("--name", default="thd_db")
-    chop_thd.set_defaults(run=_chop_thd)
 
-    levels = kinds.add_parser("chop_levels", help="THD of a sine from a chopped output's averages at equally spaced phases")
-    levels.add_argument("file")
-    levels.add_argument("--fchop", type=float, default=10e3)
+    levels = _chopped_kind(kinds, "chop_levels", "THD of a sine from a chopped output's averages at equally spaced phases", _chop_levels)
     levels.add_argument("--first", type=float, required=True, help="start of the first level, s")
     levels.add_argument("--hold", type=float, required=True, help="time each level is held, s")
     levels.add_argument("--count", type=int, default=16)
     levels.add_argument("--average", type=int, default=2, help="chopper periods averaged at the end of each level")
     levels.add_argument("--name", default="thd_db")
-    levels.set_defaults(run=_chop_levels)
 
-    step = kinds.add_parser("chop_step", help="DC gain, settling time and overshoot of a chopped output after an input step")
-    step.add_argument("file")
-    step.add_argument("--fchop", type=float, default=10e3)
+    step = _chopped_kind(kinds, "chop_step", "DC gain, settling time and overshoot of a chopped output after an input step", _chop_step)
     step.add_argument("--step-time", type=float, required=True)
     step.add_argument("--stop", type=float, required=True)
     step.add_argument("--step", type=float, required=True)
     step.add_argument("--tolerance", type=float, default=0.01)
-    step.set_defaults(run=_chop_step)
 
-    zero = kinds.add_parser("chop_zero", help="input-referred offset and ripple of a chopped output at zero input")
-    zero.add_argument("file")
-    zero.add_argument("--fchop", type=float, default=10e3)
+    zero = _chopped_kind(kinds, "chop_zero", "input-referred offset and ripple of a chopped output at zero input", _chop_zero)
     zero.add_argument("--start", type=float, required=True)
     zero.add_argument("--stop", type=float, required=True)
     zero.add_argument("--gain", type=float, default=100.0)
     zero.add_argument("--offset-name", default="offset_uv")
     zero.add_argument("--ripple-name", default="ripple_mv")
-    zero.set_defaults(run=_chop_zero)
 
-    ripple_step = kinds.add_parser("ripple_step", help="ripple after an offset kick and the time until it stays below a threshold")
-    ripple_step.add_argument("file")
-    ripple_step.add_argument("--fchop", type=float, default=10e3)
+    ripple_step = _chopped_kind(kinds, "ripple_step", "ripple after an offset kick and the time until it stays below a threshold", _ripple_step)
     ripple_step.add_argument("--kick", type=float, required=True)
     ripple_step.add_argument("--stop", type=float, required=True)
     ripple_step.add_argument("--threshold", type=float, default=2.0)
-    ripple_step.set_defaults(run=_ripple_step)
     return parser
 
 

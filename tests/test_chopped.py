@@ -8,7 +8,6 @@ from pemlin.measure import (
     MeasureError,
     chopped_thd_db,
     fitted_sinad_db,
-    fourier_component,
     level_thd_db,
     period_means,
     period_ripple_mv,
@@ -83,21 +82,21 @@ def test_window_outside_the_record_fails():
 
 # Tone amplitude and ratio
 
-def test_fourier_component_amplitude_and_phase():
+def test_tone_fit_amplitude_and_phase():
     time = crowded_time(0.2, base_step=20e-6)
     value = 0.3 * np.cos(2 * math.pi * 10 * time - 0.5) + triangle(time, 0.02)
-    component = fourier_component(time, value, 10, 0.05, 0.15)
+    component, _, _ = tone_fit(time, value, 10, PERIOD, 0.05, 0.15)
     # The phase counts from the window's start, where the tone's phase is pi - 0.5.
     assert component == pytest.approx(0.3 * np.exp(1j * (math.pi - 0.5)), abs=3e-4)
 
 
-def test_fourier_component_of_charge_pulses():
+def test_tone_fit_of_charge_pulses():
     # Narrow current pulses carrying a 10 Hz charge: the component is the charge
     # per second at 10 Hz, which resampling on a coarse grid would miss.
     time = crowded_time(0.2, base_step=20e-6)
     value = spikes(time, 1.0) * (1 + np.sin(2 * math.pi * 10 * time))
     mean_pulse = 50e-9 / (PERIOD / 2)
-    component = fourier_component(time, value, 10, 0.0, 0.2)
+    component, _, _ = tone_fit(time, value, 10, PERIOD, 0.0, 0.2)
     assert abs(component) == pytest.approx(mean_pulse, rel=0.05)
 
 
