@@ -12,7 +12,7 @@
 
 * sensor: the bridge as in benches/chop/bridge.spice, with the levels in place of
 * DC, step and tone; amplitude is the differential peak
-Vbridge bridge 0 pwl(0 {start*vcm} {ramp} {vcm})
+Vbridge bridge 0 pwl(0 0 {ramp} {vcm})
 Vsensep sensep bridge pwl(0 0 {first} 0 {first+0*hold+edge} {amplitude*0.000000/2}
 + {first+1*hold} {amplitude*0.000000/2} {first+1*hold+edge} {amplitude*0.382683/2}
 + {first+2*hold} {amplitude*0.382683/2} {first+2*hold+edge} {amplitude*0.707107/2}
