@@ -268,10 +268,11 @@ wire loads at this cut.
 Design decisions of the chopper variant:
 
 - f_chop is 8192 Hz. It sits above 20 times the 250 Hz band and far below
-  the folding pole (2.8 MHz at tt, 340 times f_chop), and its period, 2^-13 s,
+  the folding pole (2.8 MHz at tt in ota_ac, schematic), and its period, 2^-13 s,
   is exact in binary, which the simulator's clock breakpoints need
   (doc/failures/chop_pulse_breakpoint.md).
-- The main loop's bandwidth with 10 pF loads is about 3.9 kHz, below f_chop,
+- The main loop's bandwidth with 10 pF loads is about 3.9 kHz (ota_ac at tt,
+  schematic), below f_chop,
   so the output recovers from each clock edge over most of a half period and
   carries a ripple that grows with the signal. The figures of the chopped
   records are taken on averages over whole chopper periods, as an ADC that

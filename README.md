@@ -114,7 +114,7 @@ pemlin_chop is a second channel cell for DC-coupled sensors, such as a resistive
  pemlin_clock: clk pin ─► non-overlapping phase1, phase2 and complements ─► every chopper
 ```
 
-The input chopper moves the sensor's DC and low-frequency signal to f_chop ahead of Cin. The choppers inside the OTA demodulate it at both low-impedance node pairs, so that the input pair, the NMOS sinks and the PMOS sources all leave their offset and flicker at f_chop, and the feedback chopper modulates the output again ahead of Cf. The ripple loop senses the output through 100 fF, demodulates it with the same phases, integrates it on 4 pF and steers up to 58 nA between the folding nodes until the input pair's chopped offset leaves no ripple. f_chop is 8192 Hz: above 20 times the 250 Hz band, 340 times below the 2.8 MHz folding pole, and a period of 2^-13 s that the simulator's clock breakpoints need (doc/failures/chop_pulse_breakpoint.md). The main loop's bandwidth with 10 pF loads is 3.9 kHz, below f_chop, so the output recovers from each clock edge over most of a half period and carries a ripple that grows with the signal (about 6 mVpp at 0.2 V out, read at tt from an earlier cut of the step bench); the channel figures below are taken on averages over whole chopper periods, as an ADC that integrates over a chopper period sees the output.
+The input chopper moves the sensor's DC and low-frequency signal to f_chop ahead of Cin. The choppers inside the OTA demodulate it at both low-impedance node pairs, so that the input pair, the NMOS sinks and the PMOS sources all leave their offset and flicker at f_chop, and the feedback chopper modulates the output again ahead of Cf. The ripple loop senses the output through 100 fF, demodulates it with the same phases, integrates it on 4 pF and steers up to 58 nA between the folding nodes until the input pair's chopped offset leaves no ripple. f_chop is 8192 Hz: above 20 times the 250 Hz band, 340 times below the 2.8 MHz folding pole (ota_ac at tt, schematic), and a period of 2^-13 s that the simulator's clock breakpoints need (doc/failures/chop_pulse_breakpoint.md). The main loop's bandwidth with 10 pF loads is 3.9 kHz (ota_ac at tt, schematic), below f_chop, so the output recovers from each clock edge over most of a half period and carries a ripple that grows with the signal (about 6 mVpp at 0.2 V out, read at tt from an earlier cut of the step bench); the channel figures below are taken on averages over whole chopper periods, as an ADC that integrates over a chopper period sees the output.
 
 | pin | direction | description |
 |---|---|---|
