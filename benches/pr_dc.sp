@@ -23,8 +23,6 @@ Xdutwellx xdut_x 0 ddnwpsub w=6.24u l=43.7u
 .nodeset v(xhalf_x)={vcm+0.5} v(xdut_x)={vcm+0.5}
 .nodeset v(xhalf.g)={vcm} v(xdut.g)={vcm}
 .nodeset v(xhalf_w)={vcm} v(xdut_w)={vcm}
-.nodeset v(xhalf.drain)={vcm+0.35} v(xdut.drain)={vcm+0.35}
-.nodeset v(xhalf.level)={vcm-0.2} v(xdut.level)={vcm-0.2}
 
 * The operating point needs more than the default 100 Newton iterations.
 .options itl1=1000
@@ -63,18 +61,41 @@ foreach code 0 4 7
   wrdata pr_dc_code{$code}.dat vas ia ib
   destroy
 
-  * Small-signal conductance at Vab = 0
+  * Gate against S at rest
   alter vb dc = common
+  op
+  let gate_mv = 1000*(v(xdut.g) - v(s))
+  echo "gate_code{$code}_mv = $&gate_mv"
+
+  * Small-signal conductance at Vab = 0
   alter @vb[acmag] = 1
   ac lin 1 1e-6 1e-6
   let g0 = real(i(va))
   let g0_ps = g0*1e12
   echo "g0_code{$code}_ps = $&g0_ps"
+  if $code = 0
+    set g0_code0_value = "$&g0"
+  end
   if $code = 4
     let fhp = g0/two_pi_cf
     echo "fhp_code4_hz = $&fhp"
   end
+  if $code = 7
+    let g0_code0 = $g0_code0_value
+    let code_span = g0/g0_code0
+    echo "code_span = $&code_span"
+  end
   alter @vb[acmag] = 0
+
+  * C_S at codes 0 and 4: what the bootstrap leaves of the pair's source junctions and overlaps and the follower's gate; a small negative value means X and W move slightly more than S
+  if $code < 7
+    alter @is[acmag] = 1e-15
+    ac lin 1 5 5
+    let admittance = 1e-15/v(s)
+    let cs = imag(admittance)/(2*pi*5)*1e15
+    echo "cs_code{$code}_ff = $&cs"
+    alter @is[acmag] = 0
+  end
   destroy
 end
 
@@ -95,15 +116,5 @@ echo "ia_pos_fa = $&ia_pos_fa"
 echo "ia_neg_fa = $&ia_neg_fa"
 echo "asym_pct = $&asym"
 
-* S admittance at Vab = 0
-alter vb dc = common
-op
-
-* C_S is what the bootstrap leaves of the pair's source junctions and overlaps and the follower's gate; a small negative value means X and G move slightly more than S
-alter @is[acmag] = 1e-15
-ac lin 1 5 5
-let admittance = 1e-15/v(s)
-let cs = imag(admittance)/(2*pi*5)*1e15
-echo "cs_ff = $&cs"
 .endc
 .end

@@ -37,7 +37,7 @@ Xpulsewellx xpulse_x 0 ddnwpsub w=6.24u l=43.7u
 .nodeset v(xdut_x)={vcm+0.5} v(xpulse_x)={vcm+0.5}
 
 * The operating point needs more than the default 100 Newton iterations.
-.options itl1=1000
+.options method=gear itl1=1000
 
 .control
 save time v(a) v(b) v(s) v(b_pulse) v(s_pulse) i(va) i(vapulse)

@@ -11,7 +11,7 @@ Xrestwellx xrest_x 0 ddnwpsub w=6.24u l=43.7u
 
 * Start the floating nodes near their operating points
 .nodeset v(s_rest)={vcm} v(b_rest)={vcm} v(xrest_x)={vcm+0.5} v(xrest.g)={vcm}
-.nodeset v(xrest_w)={vcm} v(xrest.drain)={vcm+0.35} v(xrest.level)={vcm-0.2}
+.nodeset v(xrest_w)={vcm}
 
 * The operating point needs more than the default 100 Newton iterations.
 .options itl1=1000

@@ -18,6 +18,12 @@ let vout = v(outp) - v(outn)
 meas tran before_v find vout at=0.9m
 meas tran after_v find vout at=11m
 meas tran end_v find vout at=30m
+let source_p = 1000*(v(xdut.sp) - v(xdut.xp))
+let source_n = 1000*(v(xdut.sn) - v(xdut.xn))
+meas tran source_p_mv find source_p at=11m
+meas tran source_n_mv find source_n at=11m
+echo "source_offset_mv = $&source_p_mv"
+echo "source_offset_mv = $&source_n_mv"
 let release_mv = 1000*(after_v - before_v)
 let end_mv = 1000*end_v
 echo "release_mv = $&release_mv"

@@ -8,8 +8,10 @@ Xdut inp inn outp outn vcm ibias c2 c1 c0 settle vdd 0 pemlin_channel
 .include design/pemlin_channel.spice
 .include benches/channel_wells.spice
 
-* The operating point needs more than the default 100 Newton iterations.
-.options method=gear itl1=1000
+* The operating point needs more than the default 100 Newton iterations. After the
+* settle release the well diodes stop the 0.5 ms steps (timestep too small) unless
+* the truncation error is judged as in the powerup bench, with trtol 1.
+.options method=gear itl1=1000 trtol=1
 
 .control
 set wr_singlescale

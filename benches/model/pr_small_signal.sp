@@ -11,7 +11,6 @@ Xdutwellx xdut_x 0 ddnwpsub w=6.24u l=43.7u
 
 * Start the floating nodes near their operating points
 .nodeset v(s)={vcm} v(xdut_x)={vcm+0.5} v(xdut.g)={vcm} v(xdut_w)={vcm}
-.nodeset v(xdut.drain)={vcm+0.35} v(xdut.level)={vcm-0.2}
 
 * The operating point needs more than the default 100 Newton iterations.
 .options itl1=1000
