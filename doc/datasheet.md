@@ -55,7 +55,7 @@ Figures from `signoff run signoff/pemlin.toml` as CI runs it, and from the model
 | pseudo-resistor offset, no DC path (project) | ±25 mV | 0.26 | -0.73 | -0.27 | extracted | pr_rest |
 | DC current into a against the fundamental (project) | at most 10% | 6.37 | 4.65 | 10.6 | extracted | pr_dynamic |
 | CMFB transconductance over ±0.3 V (project) | within 10% | 1.37 | 0.99 | 4.22 | extracted | cmfb_range |
-| OTA gain over ±0.25 V per output (project) | at least 80 dB | 88.6 | 90.4 | 85.3 | extracted | ota_dc |
+| OTA gain over ±0.25 V per output (project) | at least 80 dB | 87.4 | 90.0 | 81.9 | extracted | ota_dc |
 | conventional over pemlin high-pass corner (project) | 0.8 to 1.2 | 0.95 | | | extracted and schematic | fhp_match |
 | V(X) - V(S) at the held operating point (project) | 0.2 to 0.8 V | 0.47 | 0.57 | 0.34 | extracted | ac |
 | V(W) - V(S) at the held operating point (project) | ±50 mV | 0.14 | 0.76 | -0.40 | extracted | ac |
