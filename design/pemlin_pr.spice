@@ -55,8 +55,10 @@ XMqm return replica_drain vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.
 XMpd return return vdd vdd sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpm g return vdd vdd sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* G integrates the difference and rides on X through this capacitor at signal frequencies
-XCg x g cap_cmim w=18.26u l=18.26u
+* G integrates the difference and rides on X through this gate capacitor at signal frequencies.
+* A cap_cmim here stalls the transient: its 55 mohm series resistor cannot be solved to the
+* femtoampere tolerance that G needs, so the capacitor is a PMOS in the X well.
+XMcg x g x x sg13_hv_pmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * Reference ladder, 3.75 nA halved at each rung; leg k carries 3.75 nA / 2^(k+1), the termination 0.92 pA
 XMrung1 rung1 mirror vss vss sg13_hv_nmos w=0.75u l=10u as=0.255p ad=0.255p ps=2.18u pd=2.18u
