@@ -110,6 +110,23 @@ class Drawing:
         self.layout.write(path)
 
 
+class Mos:
+    """A kit MOS PCell placed by the lower left corner of its Activ, with its terminals in the parent's um.
+
+    strips: centres of the source and drain Metal1 strips, left to right; gates: (left, right) of each GatPoly
+    finger; x0, y0, x1, y1: the Activ box.
+    """
+
+    def __init__(self, drawing, cell, kind, w, l, x, y, ng=1):
+        device = drawing.device(kind, w="%gu" % w, l="%gu" % l, ng=ng)
+        drawing.place(cell, device, x, y)
+        activ = drawing.bbox(device, "Activ")
+        self.x0, self.y0, self.x1, self.y1 = x, y, x + activ.right, y + activ.top
+        self.strips = sorted(x + s.dbbox().center().x for s in device.shapes(drawing.layer("Metal1")).each())
+        self.gates = sorted((x + s.dbbox().left, x + s.dbbox().right)
+                            for s in device.shapes(drawing.layer("GatPoly")).each())
+
+
 def snap(value):
     """A coordinate on the 5 nm grid, in um."""
     return round(value * 200) / 200
