@@ -42,6 +42,9 @@ CONNECTIONS = {
 # pads that are labelled in the top cell but wired to nothing else
 LOCAL = {"s", "w", "x"}
 
+# inner nets that a leaf labels for the benches; they are no pads
+INNER = {"g", "replica_drain", "return"}
+
 # side of the riser for nets that span channels; the rest go right
 LEFT_RISERS = {"outn", "vss", "vcm", "ibias", "c2", "c1", "c0", "settle"}
 
@@ -56,6 +59,8 @@ class Placed:
         self.box = leaf.dbbox().transformed(self.transform)
         self.pads = []
         for port, places in labels(drawing, leaf).items():
+            if port in INNER:
+                continue
             for metal, px, py in places:
                 point = self.transform * db.DPoint(px, py)
                 self.pads.append((port, metal, point.x, point.y))
