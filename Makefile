@@ -121,8 +121,9 @@ tolerance:
 crossings:
 	tools/crossings.sh
 
-# THD at 5 Hz over 10 mismatch samples at fast, recorded in runs/. A missed
-# sample is recorded too, so the exit status of signoff sim is kept in the file.
+# THD at 5 Hz over 10 mismatch samples at fast, and the high-pass corner at
+# code 4 over 10 samples at tt, recorded in runs/. A missed sample is recorded
+# too, so the exit status of signoff sim is kept in the file.
 mismatch: gds
 	@mkdir -p runs; { echo "== signoff sim tools/mismatch.toml thd --corner fast --samples 10"; \
 	    signoff sim tools/mismatch.toml thd --corner fast --samples 10 -j 4; echo "exit $$?"; \
@@ -130,6 +131,9 @@ mismatch: gds
 	    for sample in 1 2 3 4 5 6 7 8 9 10; do \
 	        echo "sample $$sample: $$(grep -h thd_db build/signoff/pemlin_mismatch.sim.thd/spec/thd/fast_sample_$$sample/post.log 2>/dev/null || echo no value)"; \
 	    done; } > runs/thd_mismatch_fast.txt 2>&1; cat runs/thd_mismatch_fast.txt
+	@{ echo "== signoff sim tools/mismatch.toml ac --corner tt --samples 10"; \
+	    signoff sim tools/mismatch.toml ac --corner tt --samples 10 -j 4; echo "exit $$?"; \
+	} > runs/fhp_mismatch_tt.txt 2>&1; cat runs/fhp_mismatch_tt.txt
 
 # CMRR over 30 samples at tt on the schematic with capacitor mismatch off, against
 # the same run with it on, recorded in runs/.

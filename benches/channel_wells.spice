@@ -1,13 +1,13 @@
 * pemlin channel wells: n-well diodes and nodesets for the channel instance xdut
 * Every deck that instantiates pemlin_channel as xdut includes this file. The
 * diodes stand for the drawn W and X wells of both pseudo-resistors (layout/pr.py:
-* W 3.09 x 43.52 um, X 6.24 x 43.70 um), which Magic
+* W 3.70 x 42.90 um, X 18.74 x 22.30 um), which Magic
 * does not extract. ngspice joins an element on a misspelt inner net to a fresh
 * node without a word, so the ac bench prints the held operating point.
-Xwellwp xdut.wp 0 ddnwpsub w=3.09u l=43.52u
-Xwellwn xdut.wn 0 ddnwpsub w=3.09u l=43.52u
-Xwellxp xdut.xpbias 0 ddnwpsub w=6.24u l=43.7u
-Xwellxn xdut.xnbias 0 ddnwpsub w=6.24u l=43.7u
+Xwellwp xdut.wp 0 ddnwpsub w=3.7u l=42.9u
+Xwellwn xdut.wn 0 ddnwpsub w=3.7u l=42.9u
+Xwellxp xdut.xpbias 0 ddnwpsub w=18.74u l=22.3u
+Xwellxn xdut.xnbias 0 ddnwpsub w=18.74u l=22.3u
 
 * Newton fails from zero on the kit's n-well diodes, so each well starts near its
 * working level: W at S, and X one follower V_SG above it, which the supply picks

@@ -19,10 +19,10 @@ Xprp xp outn sp wp xpbias vdd 0 ibias vbn c2 c1 c0 settle pemlin_pr
 Xprn xn outp sn wn xnbias vdd 0 ibias vbn c2 c1 c0 settle pemlin_pr
 
 * wells, holds and nodesets as in benches/channel_wells.spice and channel_holds.spice
-Xwellwp wp 0 ddnwpsub w=3.09u l=43.52u
-Xwellwn wn 0 ddnwpsub w=3.09u l=43.52u
-Xwellxp xpbias 0 ddnwpsub w=6.24u l=43.7u
-Xwellxn xnbias 0 ddnwpsub w=6.24u l=43.7u
+Xwellwp wp 0 ddnwpsub w=3.7u l=42.9u
+Xwellwn wn 0 ddnwpsub w=3.7u l=42.9u
+Xwellxp xpbias 0 ddnwpsub w=18.74u l=22.3u
+Xwellxn xnbias 0 ddnwpsub w=18.74u l=22.3u
 Lholdsp sp xp 1e30
 Lholdsn sn xn 1e30
 Lholdxp xp outn 1e30

@@ -7,16 +7,16 @@ Vshalf s_half 0 {vcm}
 Vahalf a_half 0 {vcm}
 Vbhalf b_half a_half 0
 Xhalf a_half b_half s_half xhalf_w xhalf_x vdd 0 vbp vbn c2 c1 c0 settle pemlin_pr
-Xhalfwellw xhalf_w 0 ddnwpsub w=3.09u l=43.52u
-Xhalfwellx xhalf_x 0 ddnwpsub w=6.24u l=43.7u
+Xhalfwellw xhalf_w 0 ddnwpsub w=3.7u l=42.9u
+Xhalfwellx xhalf_x 0 ddnwpsub w=18.74u l=22.3u
 
 * Floating S as in use, with a zero-DC current source on S for its admittance
 Va a 0 {vcm} ac 0
 Vb b 0 {vcm} ac 0
 Is 0 s dc 0 ac 0
 Xdut a b s xdut_w xdut_x vdd 0 vbp vbn c2 c1 c0 settle pemlin_pr
-Xdutwellw xdut_w 0 ddnwpsub w=3.09u l=43.52u
-Xdutwellx xdut_x 0 ddnwpsub w=6.24u l=43.7u
+Xdutwellw xdut_w 0 ddnwpsub w=3.7u l=42.9u
+Xdutwellx xdut_x 0 ddnwpsub w=18.74u l=22.3u
 
 * Start the floating nodes near their operating points
 .nodeset v(s)={vcm}

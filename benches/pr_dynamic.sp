@@ -22,16 +22,16 @@ Va a 0 {vcm}
 Vsine b_drive 0 sin({vcm} {amplitude} {frequency} 0 0 0)
 Rsine b_drive b 10k
 Xdut a b s xdut_w xdut_x vdd 0 vbp vbn c2 c1 c0 settle pemlin_pr
-Xdutwellw xdut_w 0 ddnwpsub w=3.09u l=43.52u
-Xdutwellx xdut_x 0 ddnwpsub w=6.24u l=43.7u
+Xdutwellw xdut_w 0 ddnwpsub w=3.7u l=42.9u
+Xdutwellx xdut_x 0 ddnwpsub w=18.74u l=22.3u
 
 * 40 ms one-sided pulses at 1 Hz, 1 ms edges
 Vapulse a_pulse 0 {vcm}
 Vpulse b_pulse_drive 0 pulse({vcm} {vcm+amplitude} 0.3 1m 1m 40m 1)
 Rpulse b_pulse_drive b_pulse 10k
 Xpulse a_pulse b_pulse s_pulse xpulse_w xpulse_x vdd 0 vbp vbn c2 c1 c0 settle pemlin_pr
-Xpulsewellw xpulse_w 0 ddnwpsub w=3.09u l=43.52u
-Xpulsewellx xpulse_x 0 ddnwpsub w=6.24u l=43.7u
+Xpulsewellw xpulse_w 0 ddnwpsub w=3.7u l=42.9u
+Xpulsewellx xpulse_x 0 ddnwpsub w=18.74u l=22.3u
 
 .nodeset v(s)={vcm} v(s_pulse)={vcm}
 .nodeset v(xdut_x)={vcm+0.5} v(xpulse_x)={vcm+0.5}

@@ -6,8 +6,8 @@
 Varest a_rest 0 {vcm}
 Cbrest b_rest 0 10p
 Xrest a_rest b_rest s_rest xrest_w xrest_x vdd 0 vbp vbn c2 c1 c0 settle pemlin_pr
-Xrestwellw xrest_w 0 ddnwpsub w=3.09u l=43.52u
-Xrestwellx xrest_x 0 ddnwpsub w=6.24u l=43.7u
+Xrestwellw xrest_w 0 ddnwpsub w=3.7u l=42.9u
+Xrestwellx xrest_x 0 ddnwpsub w=18.74u l=22.3u
 
 * Start the floating nodes near their operating points
 .nodeset v(s_rest)={vcm} v(b_rest)={vcm} v(xrest_x)={vcm+0.5} v(xrest.g)={vcm}

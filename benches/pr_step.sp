@@ -8,8 +8,8 @@ Rs s_drive s 10k
 Va a 0 {vcm}
 Vb b 0 {vcm}
 Xdut a b s xdut_w xdut_x vdd 0 vbp vbn c2 c1 c0 settle pemlin_pr
-Xdutwellw xdut_w 0 ddnwpsub w=3.09u l=43.52u
-Xdutwellx xdut_x 0 ddnwpsub w=6.24u l=43.7u
+Xdutwellw xdut_w 0 ddnwpsub w=3.7u l=42.9u
+Xdutwellx xdut_x 0 ddnwpsub w=18.74u l=22.3u
 
 * Start the floating nodes near their operating points
 .nodeset v(xdut_x)={vcm+0.5} v(xdut_w)={vcm} v(xdut.g)={vcm}

@@ -72,14 +72,14 @@ Xwphase2b phase2b vss cparasitic c=50f
 * estimated wells of the pseudo-resistors, at the drawn sizes of pemlin_pr
 * The kit's n-well diode stops ngspice at the clock edges (timestep too small
 * in its edge and corner diodes), so the wells are carried as their junction
-* capacitance at 0.6 V: W 3.09 x 43.52 um, X 6.24 x 43.7 um. Their leakage comes
+* capacitance at 0.6 V: W 3.70 x 42.90 um, X 18.74 x 22.30 um. Their leakage comes
 * from vdd through the floating bias and does not reach the OTA inputs.
 * The wiring of S carries a few tenths of a femtofarad to fixed nodes; without it the
 * bootstrapped node S, with X, W and G, rings after the settle release.
 Xwiresp sp vss cparasitic c=0.5f
 Xwiresn sn vss cparasitic c=0.5f
-Xwellwp wp vss cparasitic c=40f
-Xwellwn wn vss cparasitic c=40f
+Xwellwp wp vss cparasitic c=41f
+Xwellwn wn vss cparasitic c=41f
 Xwellxp xpbias vss cparasitic c=55f
 Xwellxn xnbias vss cparasitic c=55f
 

@@ -7,7 +7,7 @@ cd "$(dirname "$0")/.."
 mkdir -p build
 out=runs/crossings.txt
 config=tools/crossings.toml
-benches="pr_dc pr_rest pr_dynamic ota_dc cmfb_range thd"
+benches="pr_dc pr_rest pr_dynamic pr_step ota_dc cmfb_range thd"
 {
     echo "Crossings of the specification's ranges, written by tools/crossings.sh (make crossings)."
     echo "Each bench runs on the extracted cells that signoff/pemlin.toml lists with their layout (build/layout/pemlin.gds)."
