@@ -8,12 +8,15 @@ Xdut inp inn outp outn vcm ibias c2 c1 c0 settle vdd 0 pemlin_channel
 .include design/pemlin_channel.spice
 .include benches/channel_wells.spice
 
-* The operating point needs more than the default 100 Newton iterations.
-.options method=gear itl1=1000
+* The operating point needs more than the default 100 Newton iterations. At
+* fast the well diodes stop the run just after the release with a timestep too
+* small, on the nominal channel and on mismatch samples; a 5 us step and a
+* truncation tolerance of 1 carry it past the switch edge.
+.options method=gear itl1=1000 trtol=1
 
 .control
 save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.sp) v(xdut.sn)
-tran 50u 30m 0 50u
+tran 50u 30m 0 5u
 let vout = v(outp) - v(outn)
 meas tran before_v find vout at=0.9m
 meas tran after_v find vout at=11m
