@@ -19,7 +19,9 @@ Ikickn 0 outn pwl(0 0 {kick_start} 0 {kick_start+kick_edge} {kick} {kick_start+k
 Rkickn outn 0 1G
 
 * The operating point needs more than the default 100 Newton iterations.
-.options method=gear itl1=1000
+* With ngspice's default truncation tolerance (trtol 7) the step collapses on the
+* extracted channel at the CMFB's rhigh resistors after the settle release.
+.options method=gear itl1=1000 trtol=1
 
 .control
 set wr_singlescale

@@ -30,7 +30,9 @@ Vc1 c1source 0 pwl(0 {ramp_from*code1*vdd} {ramp_time} {code1*vdd})
 Rc1 c1source c1 10k
 Vc0 c0source 0 pwl(0 {ramp_from*code0*vdd} {ramp_time} {code0*vdd})
 Rc0 c0source c0 10k
-Vsettle settlesource 0 pwl(0 {ramp_from*settle_on*vdd} {ramp_time} {settle_on*vdd} {settle_end} {settle_on*vdd} {settle_end+1u} 0)
+* settle falls in 10 ns, as a CMOS pin does. With a 1 us fall ngspice stopped in
+* the middle of the edge on the extracted channel (doc/failures/settle_release_timestep.md).
+Vsettle settlesource 0 pwl(0 {ramp_from*settle_on*vdd} {ramp_time} {settle_on*vdd} {settle_end} {settle_on*vdd} {settle_end+10n} 0)
 Rsettle settlesource settle 10k
 
 * patient body with common-mode interference

@@ -9,7 +9,9 @@ Xdut inp inn outp outn vcm ibias c2 c1 c0 settle vdd 0 pemlin_channel
 .include benches/channel_wells.spice
 
 * The operating point needs more than the default 100 Newton iterations.
-.options method=gear itl1=1000
+* With ngspice's default truncation tolerance (trtol 7) the step collapses on the
+* extracted channel at the CMFB's rhigh resistors after the settle release.
+.options method=gear itl1=1000 trtol=1
 
 .control
 tran 0.1m 50m 0 0.1m

@@ -13,7 +13,9 @@ Xdut inp inn outp outn vcm ibias c2 c1 c0 settle vdd 0 pemlin_channel
 * The operating point needs more than the default 100 Newton iterations. On the
 * supply ramp the step collapses at the kit's n-well diodes unless the truncation
 * error is held tighter than ngspice's default (trtol 7).
-.options method=gear itl1=1000 trtol=1
+* At slow the step also collapses at the CMFB's rhigh resistors after the settle
+* release with trtol 1, so the tolerance is 0.5.
+.options method=gear itl1=1000 trtol=0.5
 
 .control
 set wr_singlescale

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, a second set of cases was
-read against the plan later, and the first transistor cut and the plan for the
-drawn channel were read again (C1 to C4, D1 to D5). Each row below is a case
+read against the plan later, and the first transistor cut, the plan for the
+drawn channel and the plan for the second floating bias were read again (C1 to
+C4, D1 to D5, E1 to E6). Each row below is a case
 that held, with the failing case, its severity, the fix now in the design, and
 the bench or run that covers it. "Now" names what exists and runs in CI;
 "later" names what is still on signoff/pending.
@@ -158,9 +159,11 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
        1.27, 1.34 and 1.48 fS at slow, where the kit's MOS shunt sets it, and
        fHP at code 4 spans about 2 mHz to 0.26 Hz over the corners.
      - minor
-     - None; no binding row asks more. Recorded as a goal beyond the
-       specification.
-     - Now: pr_dc prints g0 at codes 0, 4 and 7 at every corner.
+     - The second floating bias (below) sets the pair's current from a replica
+       of its own device, so the code sets the corner at every corner.
+     - Now: pr_dc prints g0 at codes 0, 4 and 7 at every corner; the project
+       rows hp_corner_floor (code 4 at least 0.05 Hz) and code_span (code 7
+       over code 0 at least 6) at every corner.
    * - C4
      - In record the differential output sat about -16 mV off after the settle
        release. The cause is the bench, not charge injection: the pulse ended
@@ -170,9 +173,10 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
      - minor
      - The tone and the interference in record start 1 ms after the release.
        The release step itself, from a bench with the electrode offset but no
-       tone, is -0.002 mV at tt on the schematic. On the extracted channel it is
-       8 to 20 mV, because S jumps towards vdd at the release; that is open as
-       settle_release on signoff/pending.
+       tone, is -0.002 mV at tt on the schematic. On the extracted channel with
+       the first floating bias it was 8 to 20 mV, because S jumped towards vdd
+       at the release; with the second bias S stays with a (release prints
+       V(S) - V(a) 10 ms after the release).
      - Now: release (release_step at every corner, and release_offset over 10
        mismatch samples at tt); record (function) at every corner.
    * - D1
@@ -182,8 +186,9 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
      - serious
      - Circuit slips go into the layout script and the schematic together
        (build "make gds") and aim at rows that pass without them.
-     - Now: the fault tests/faults/gate_sink_doubled.patch (code-4 gate sink
-       drawn twice as wide) must fail hp_corner; the fault
+     - Now: the fault tests/faults/loop_mirror_diode_short.patch (the replica
+       loop's PMOS mirror diode drawn 2 um long instead of 8 um) must fail
+       hp_corner; the fault
        tests/faults/follower_well_supply.patch (the floating bias's well on vdd,
        build "make layout") must fail model_cs, a figure of the model's fit.
    * - D2
@@ -222,6 +227,106 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
        the channel's wiring.
      - Now: the model bench, with model_rectified and model_third at tt and
        fast.
+
+Second floating bias
+--------------------
+
+The first floating bias set V(G) - V(S) as the difference of two gate-source
+voltages at different current densities, which carries nothing of the pair's
+own threshold: on the extraction code 4 gave 1.9 mHz at slow, 6.6 mHz at tt and
+0.27 Hz at fast. Four cases of the plan for its replacement (E1, E3, E5, E6)
+are rows below, and the cases that turned up while it was built follow them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A diode-connected replica cannot put G above its source, and the fast
+       corner needs G 40 to 155 mV above S; in triode the replica holds the
+       pair at 21 to 29 fA at every code.
+     - serious
+     - The replica XMq (20 um x 1 um, source and well on W) has a drain of its
+       own, replica_drain, and two 1 um x 8 um mirrors return its current to G
+       against the coded reference, so G settles where the replica carries
+       the reference, on either side of S. A hand DC run of XMq alone (ff, 70 C)
+       gives 0.27 to 0.41 pA of drain leakage over 0.05 to 0.5 V of drain:
+       about 4% of the code-4 reference (8.3 pA) and a third of the code-0
+       one (0.92 pA), so at fast code 0 the pair carries less than intended
+       and the junction floor on a sets its conductance.
+     - Now: pr_dc prints V(G) - V(S) at codes 0, 4 and 7 at every corner
+       (extracted pemlin_pr: -37, -132 and -153 mV at tt; -179, -263 and
+       -282 mV at slow; +231, +59 and +32 mV at fast); hp_corner_floor and
+       code_span at every corner; make crossings for the two 70 C crossings.
+   * - E3
+     - The buffer's input device brings its gate-drain overlap onto S; C_S must
+       stay under about 1.7 fF at code 4 and 0.3 fF at code 0.
+     - serious
+     - No new device sits on S. The replica's source is W, which the well driver
+       XMw already copies from X at the follower's current density, and the
+       follower keeps its bootstrap (well on X, drain through the cascode on
+       level).
+     - Now: pr_dc prints C_S at codes 0 and 4 (extracted: 0.37, 0.37 and
+       0.44 fF at code 0, 0.37, 0.37 and 0.38 fF at code 4, at tt, slow and
+       fast); model_cs at code 4. Code 0 sits above the 0.3 fF estimate; a
+       hand run of pr_dynamic at code 0 on the extracted pemlin_pr gave 5.5%
+       rectified at tt and 5.9% at slow, against 10%.
+   * - E5
+     - A slip of the new bias that moves fHP by only 2 stays inside the 0.05 to
+       0.5 Hz window, so no row would catch it.
+     - serious
+     - The planted fault shortens the PMOS diode of the mirror that returns the
+       replica's current to G from 8 um to 2 um, in the schematic and the
+       layout script alike. G then gets about a quarter of the replica's
+       current and fHP at code 4 rises about four to five times, past 0.5 Hz.
+     - Now: tests/faults/loop_mirror_diode_short.patch must fail hp_corner.
+   * - E6
+     - At fast, ota_dc's operating point fell back to a transient one, so
+       offset_v and idd_ua came from a transient with a 1 F servo.
+     - minor
+     - The servo drives the OTA's input at full scale, so its loop gain is the
+       OTA's own, and the open-loop sweep runs at ngspice's default abstol, at
+       which no point falls back.
+     - Now: ota_dc (ota_gain_swing) at every corner.
+
+Found while building it, each with a note under doc/failures/:
+
+- With a code of (k+1) units the conductance at fast spanned only 4.6 times,
+  because the p+ junctions on a add a floor that does not scale with the code
+  (code_span_junction_floor.md). The reference is (2k+1) units.
+- With 2 um x 2 um mirrors the NMOS diode at fast and code 0 sat below 3 Vt
+  and the loop settled 14% short (replica_mirror_headroom.md). The mirrors are
+  1 um x 8 um.
+- A cap_cmim on G stalled every transient on its series resistor at the
+  configuration's abstol (bias_capacitor_mim.md). G's capacitor is a PMOS in
+  the X well.
+- On the schematic without wiring S, X, W and G ring together after the
+  release, since nothing ties the group to a fixed node (source_ringing.md).
+  The extraction carries S's wiring, and pemlin_chop's schematic a 0.5 fF load
+  on each S.
+- During settle the first bias pulled G low, which dragged X down and threw S
+  towards vdd at the release (settle_release_source_jump.md). Settle now adds
+  leg 2 of the ladder (512 units) to G's reference, so the pair conducts about
+  100 times more while X stays one V_SG above S, and at the release the loop
+  brings G back at its own pace.
+- On the extracted channel ngspice stopped at the settle release on the W well
+  diode in record, powerup, thd_ref and some release samples
+  (settle_release_timestep.md), 0.2 to 0.5 us into the fixture's 1 us fall
+  of settle. The fixture's settle now falls in 10 ns, as a CMOS pin does.
+
+Why this design: it reaches the rows with the devices that the first bias
+already had. The follower, its cascode and the well driver stay as they were,
+so S gains no capacitance, and W, already a low-impedance copy of S, serves as
+the buffer's output S' of the plan. One short, wide replica at 800 times the
+pair's current per device keeps its own drain leakage small against the
+reference at codes 4 to 7, and the loop adds only the replica, two mirrors, G's
+capacitor and the ladder. Each pseudo-resistor's bias draws 45 nA into X and
+20 nA of local reference; the channel draws 7.24 uW at tt (power, extracted).
 
 Chopper variant
 ---------------

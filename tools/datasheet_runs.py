@@ -75,6 +75,12 @@ def signoff_sim(config, bench, corner, folder, cores=1, at=None):
     return " ".join(command), result.returncode, output
 
 
+def worst_of(value):
+    """A figure, or the one of larger magnitude where signoff prints a range 'low..high'."""
+    ends = [float(end) for end in value.split("..")]
+    return max(ends, key=abs)
+
+
 def figures_of(output, bench):
     """{where: {name: value}} from the lines 'BENCH WHERE: name=value, ...' of signoff sim."""
     found = {}
@@ -87,7 +93,7 @@ def figures_of(output, bench):
             parsed = FIGURE_ITEM.match(item.strip())
             if not parsed:
                 raise RunFailure(f"{bench} {match['where']}: no figures: {match['items']}")
-            items[parsed["name"]] = float(parsed["value"])
+            items[parsed["name"]] = worst_of(parsed["value"])
         found[match["where"]] = items
     if not found:
         raise RunFailure(f"{bench}: signoff sim printed no figure line")

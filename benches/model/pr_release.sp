@@ -15,7 +15,7 @@ Vc2 c2_drive 0 {vdd}
 Rc2 c2_drive c2 10k
 Rc1 c1 0 10k
 Rc0 c0 0 10k
-Vsettle settle_drive 0 pwl(0 {vdd} 1m {vdd} 1.001m 0)
+Vsettle settle_drive 0 pwl(0 {vdd} 1m {vdd} 1.00001m 0)
 Rsettle settle_drive settle 10k
 
 Va a 0 {vcm}

@@ -2,7 +2,7 @@
 
 pemlin is one fully differential, capacitively coupled biopotential amplifier channel on IHP SG13G2, for the analog front end of a wearable ECG and EEG patch. It has 40 dB of gain, a high-pass corner well below 1 Hz, less than 1% distortion at 1 Vpp differential output, and draws about 7 µW from 1.8 V.
 
-Each electrode drives a 10 pF input capacitor into a folded-cascode OTA with a weak-inversion PMOS input pair. 100 fF feedback capacitors set the gain of 100. Across each feedback capacitor sits a balanced pseudo-resistor: two PMOS devices joined source to source at a node S, whose shared gate a small floating bias holds a coded voltage below S. The gate-source voltage therefore follows the signal, and both current directions see the same structure, which keeps the element close to linear at the peaks of large ECG waves. A 3-bit code on pins sets the element's conductance, and a settle pin shorts it after power-up or an electrode-offset step. Every device is sg13_hv, and the whole channel is drawn by one klayout.db script and signed off on its extraction.
+Each electrode drives a 10 pF input capacitor into a folded-cascode OTA with a weak-inversion PMOS input pair. 100 fF feedback capacitors set the gain of 100. Across each feedback capacitor sits a balanced pseudo-resistor: two PMOS devices joined source to source at a node S, whose shared gate G a floating bias holds at a coded voltage from S. The gate-source voltage therefore follows the signal, and both current directions see the same structure, which keeps the element close to linear at the peaks of large ECG waves. The bias sets that voltage where a replica of the pair's own device, its source on a buffered copy of S, carries a coded reference current, so the pair's current follows the code rather than the threshold: a 3-bit code on pins sets the high-pass corner at every corner, and a settle pin shorts the element after power-up or an electrode-offset step. Every device is sg13_hv, and the whole channel is drawn by one klayout.db script and signed off on its extraction.
 
 ```
               Cin 10 pF      xp                                   Cf 100 fF
@@ -28,45 +28,40 @@ Figures from `signoff run signoff/pemlin.toml` as CI runs it, on the netlist tha
 
 | row | limit | tt | slow | fast | bench | netlist | status |
 |---|---|---|---|---|---|---|---|
-| gain at 10 Hz | 39.5 to 40.5 dB | 39.99 | 39.99 | 39.93 | ac | extracted | met |
-| THD at 5 Hz, 1 Vpp | at most -40 dB | -77.0 | -81.5 | -56.4 | thd | extracted | met |
-| high-pass corner, code 4 | at most 0.5 Hz | 0.0066 | 0.0019 | 0.27 | ac | extracted | met |
-| low-pass corner | at least 250 Hz | 3449 | 3723 | 3095 | ac | extracted | met |
-| input noise, 0.5 to 250 Hz | at most 6 uVrms | 3.47 | 3.27 | 4.10 | noise | extracted | met |
-| CMRR at 50 Hz, worst of 30 samples | at least 55 dB | 72.1 | | | cmrr | extracted | met |
-| power at 1.8 V | at most 11 uW | 7.21 | | | power | extracted | met |
-| function: SINAD of the 10 Hz record | at least 40 dB | 58.9 | 62.5 | 42.3 | record | extracted | met |
-| function from power-up: SINAD over 1 to 2 s | at least 40 dB | 57.9 | | | powerup | extracted | met |
-| start-up, supply at 90% to outputs within 50 mV | at most 50 ms | 0.021 | 0.023 | 0.0 | powerup | extracted | met |
-| phase margin, differential loop | at least 45 deg | 90.1 | 90.1 | 90.1 | loop | extracted leaves | met |
+| gain at 10 Hz | 39.5 to 40.5 dB | 39.95 | 39.95 | 39.95 | ac | extracted | met |
+| THD at 5 Hz, 1 Vpp | at most -40 dB | -60.3 | -60.1 | -59.1 | thd | extracted | met |
+| high-pass corner, code 4 | at most 0.5 Hz | 0.187 | 0.208 | 0.203 | ac | extracted | met |
+| low-pass corner | at least 250 Hz | 3480 | 3754 | 3083 | ac | extracted | met |
+| input noise, 0.5 to 250 Hz | at most 6 uVrms | 3.67 | 3.52 | 3.99 | noise | extracted | met |
+| CMRR at 50 Hz, worst of 30 samples | at least 55 dB | 71.7 | | | cmrr | extracted | met |
+| power at 1.8 V | at most 11 uW | 7.24 | | | power | extracted | met |
+| function: SINAD of the 10 Hz record | at least 40 dB | 57.4 | 57.2 | 55.4 | record | extracted | met |
+| phase margin, differential loop | at least 45 deg | 90.1 | 90.1 | 90.2 | loop | extracted leaves | met |
 | phase margin, common-mode loop | at least 45 deg | 58.5 | 66.6 | 47.3 | loop | extracted leaves | met |
-| THD against the conventional channel (stretch) | at least 15 dB | 19.0 | | | thd_ref | extracted and schematic | met |
-| model THD against transistors | within 3 dB | 1.54 | 1.80 | 0.24 | model | model and extracted | met |
-| dynamic range (stretch) | at least 60 dB | 64.2 | 64.6 | 62.1 | model | model | met |
-| model high-pass corner, code 4 (project) | at most 0.5 Hz | 0.0064 | 0.0018 | 0.27 | model | model | met |
-| C_S with S on vcm (project) | at most 2 fF | 0.31 | 0.36 | 0.31 | model | extracted | met |
-| model against pr_dynamic, DC current into a (project) | at most 2% | 0.03 | | 0.05 | model | model and extracted | met |
-| model against pr_dynamic, third harmonic (project) | at most 3 dB | 0.14 | | 0.05 | model | model and extracted | met |
-| pseudo-resistor symmetry at ±0.25 V (project) | at most 10% | 9.72 | 0.51 | 36.7 | pr_dc | extracted | unmet at fast |
-| pseudo-resistor offset, no DC path (project) | ±25 mV | 0.26 | -0.73 | -0.27 | pr_rest | extracted | met |
-| DC current into a against the fundamental (project) | at most 10% | 6.37 | 4.65 | 10.6 | pr_dynamic | extracted | unmet at fast |
+| high-pass corner floor, code 4 (project) | at least 0.05 Hz | 0.187 | 0.208 | 0.203 | ac | extracted | met |
+| code 7 over code 0 conductance (project) | at least 6 | 13.3 | 13.7 | 6.17 | pr_dc | extracted | met |
+| bias settling after a 0.1 V step on S (project) | at most 20 ms | 3.67 | 5.51 | 5.74 | pr_step | extracted | met |
+| bias ringing left after the step (project) | at most 0.02 mV | 1.1e-5 | 6.2e-5 | 1.4e-5 | pr_step | extracted | met |
+| pseudo-resistor symmetry at ±0.25 V (project) | at most 10% | 1.04 | 2.15 | 44.0 | pr_dc | extracted | unmet at fast |
+| pseudo-resistor offset, no DC path (project) | ±25 mV | -0.03 | -0.03 | 0.16 | pr_rest | extracted | met |
+| DC current into a against the fundamental (project) | at most 10% | 0.43 | 0.32 | 13.9 | pr_dynamic | extracted | unmet at fast |
 | CMFB transconductance over ±0.3 V (project) | within 10% | 1.37 | 0.99 | 4.22 | cmfb_range | extracted | met |
 | OTA gain over ±0.25 V per output (project) | at least 80 dB | 87.4 | 90.0 | 81.9 | ota_dc | extracted | met |
-| conventional over pemlin high-pass corner (project) | 0.8 to 1.2 | 0.95 | | | fhp_match | extracted and schematic | met |
-| V(X) - V(S) at the held operating point (project) | 0.2 to 0.8 V | 0.47 | 0.57 | 0.34 | ac | extracted | met |
-| V(W) - V(S) at the held operating point (project) | ±50 mV | 0.14 | 0.76 | -0.40 | ac | extracted | met |
-| output step at the settle release (project) | ±20 mV | 14.5 | 8.4 | 19.8 | release | extracted | met |
-| release step, worst of 10 samples (project) | ±20 mV | 19.4 | | | release | extracted | met |
-| common-mode recovery after a 5 uA kick (project) | at most 2 ms | 0.041 | 0.035 | 0.048 | cm_recovery | extracted | met |
-| common-mode ripple left after the kick (project) | at most 1 mV | 3e-5 | 7e-6 | 2e-5 | cm_recovery | extracted | met |
+| conventional over pemlin high-pass corner (project) | 0.8 to 1.2 | 0.98 | | | fhp_match | extracted and schematic | met |
+| V(X) - V(S) at the held operating point (project) | 0.2 to 0.8 V | 0.49 | 0.59 | 0.36 | ac | extracted | met |
+| V(W) - V(S) at the held operating point (project) | ±50 mV | 1.09 | 2.01 | 0.18 | ac | extracted | met |
+| output step at the settle release (project) | ±5 mV | 0.05 | 0.02 | 0.13 | release | extracted | met |
+| release step, 10 samples (project) | ±5 mV | -0.002 to 0.100 | | | release | extracted | met |
+
+Printed beside the rows (pr_dc, extracted pemlin_pr): V(G) - V(S) at codes 0, 4 and 7 is -37, -132 and -153 mV at tt, -179, -263 and -282 mV at slow and +231, +59 and +32 mV at fast; C_S is 0.37, 0.37 and 0.44 fF at code 0 and 0.37, 0.37 and 0.38 fF at code 4. release prints V(S) - V(a) 10 ms after the release: 0.15 to 0.54 mV over the corners and samples. The rows of powerup (function_tt, startup), thd_ref (stretch), cm_recovery and the model bench are given below the table from the CI run.
 
 `signoff run signoff/pemlin_channel.toml` judges the drawn channel alone: zero DRC errors, an LVS match of the whole channel against its six design files, and the gain row on the extraction (39.93 to 39.99 dB). Both configurations hold a planted fault, listed below, which they must catch.
 
-Rows marked unmet stand in signoff/pending with their best figure. The model bench (pemlin/model_bench.py) fits the model at each corner to its own block runs on the extracted leaves, runs the thd deck on the extracted channel and pr_dynamic's 5 Hz transient on pemlin_pr, and prints the model's figures and its errors against both; the model rows above come from it. doc/datasheet.md describes the model and gives the curves. At slow and typical the pair's conductance is close to the kit's fixed 1e-15 S MOS shunt, so the high-pass corners there describe the device model as much as the device, and the code trims little at slow (pr_dc prints the conductance at codes 0, 4 and 7 at every corner).
+Rows marked unmet stand in signoff/pending with their best figure. The model bench (pemlin/model_bench.py) does not run on the second floating bias yet (its pr_iv block run finds C_S not positive near S = 0.45 V at tt and stops on a transient operating point at slow and fast), so the model rows (model_thd, model_fhp, model_cs, model_rectified, model_third), the stretch row dynamic_range and the fault on model_cs stand in signoff/pending; doc/datasheet.md describes the model as fitted to the first floating bias.
 
-Runs outside CI, on the extracted cells, are recorded in runs/ with the command that made them. At the crossings of the ranges (ss at 1.62 V and 70 C; ff at 1.62 V and 70 C; ss with best-case and ff with worst-case passives) every block bench and thd meet their rows except pr_symmetry and pr_rectification, which miss at both 70 C crossings (64.6% and 21.4% at ss, 1.62 V, 70 C) as at the fast corner (runs/crossings.txt). THD at 5 Hz over 10 mismatch samples at fast ranges from -57.2 to -53.9 dB, and one sample stops at the settle release on the W well diode (runs/thd_mismatch_fast.txt). thd moves by less than 0.1 dB at every corner and pr_dc's figures by less than 0.2% with tighter tolerances (runs/*_tolerance_*.txt). With capacitor mismatch off, the schematic's worst CMRR of 30 samples rises from 86.6 to 108.7 dB, so the capacitors, not the OTA, set its share (runs/cmrr_caps_matched_tt.txt).
+The records in runs/ (crossings, datasheet runs, THD points, the model's records, mismatch and tolerance runs) and the datasheet's curves were made with the first floating bias and are not rerun yet; signoff/pending lists them. Only the layout picture is redrawn.
 
-Two weaknesses are known and written down. The junction leakage of the p+ diffusions on a at 70 C makes the pair one-sided at the fast corner (doc/failures/pr_junction_leakage.md). On the extracted channel the shared source node S jumps towards vdd when settle falls, because the follower's gate couples S to X far more than to anything fixed, so the output restarts 8 to 20 mV off and, at the fast corner, drifts back through the record's window, which holds function to 42.3 dB there (doc/failures/settle_release_source_jump.md).
+One weakness is known and written down. The junction leakage of the p+ diffusions on a at 70 C makes the pair one-sided at the fast corner (doc/failures/pr_junction_leakage.md). The second floating bias removed the other: during settle X now stays one V_SG above S, so S stays with a at the release and the output restarts within 0.2 mV (release, every corner and 10 samples). doc/design_review.rst, section "Second floating bias", tells why the bias is built as it is.
 
 ## Layout
 
@@ -80,11 +75,11 @@ The picture is drawn from the GDS by tools/render_layout.py (`make layout_plot`)
 |---|---|---|
 | pemlin_caps | 177.3 x 190.8 | 17 x 16 grid of 8.11 um cap_cmim units, Cin of both sides in a common-centroid column pattern, Cf units symmetric about the centre, a ring of dummies on vss; xp and xn buses alike on Metal3, crossing once under the middle column |
 | pemlin_ota | 112.0 x 98.2 | input pair in one well on tail, A B B A order with dummies at both ends; both halves mirrored about the cell's axis; input lanes crossing once on the axis |
-| pemlin_pr | 46.1 x 49.9 | the pair in one Activ strip mirrored about S; W well 3.09 x 43.52 um, X well 6.24 x 43.70 um |
+| pemlin_pr | 50.3 x 66.3 | the pair hand-drawn on the cell's axis with the replica's halves under it, the reference ladder in 13 rows of one orientation, both mirror pairs side by side, G's capacitor in the X well, every other device a kit PCell; W well 3.70 x 42.90 um, X well 18.74 x 22.30 um |
 | pemlin_cmfb | 155.2 x 84.5 | two mirrored halves, each with its tails, degenerated pair and rhigh bank; Miller capacitors at one edge |
 | pemlin_bias | 60.6 x 9.3 | the three PMOS with gates on ibias alike, side by side |
 
-The extraction gives xp and xn within 2.2 fF of each other (466.5 and 468.8 fF), 0.9 fF from each output to the input it feeds back to beside Cf itself, and at most 0.12 fF from an output to the other input. C_S is 2.81 fF, of which 2.17 fF is to X, which follows S.
+The extraction gives xp and xn within 2.2 fF of each other (466.5 and 468.8 fF), 0.9 fF from each output to the input it feeds back to beside Cf itself, and at most 0.12 fF from an output to the other input. The wiring of S carries 4.7 fF (ac at tt, extracted netlist): 3.1 fF to X, 0.7 fF to the follower's drain and 0.4 fF to W and G, which all follow S, and 0.34 fF to vss. pr_dc's .ac of S gives the capacitance that S sees, 0.37 fF at code 4 and tt.
 
 ## Pins
 
@@ -98,7 +93,7 @@ The extraction gives xp and xn within 2.2 fF of each other (466.5 and 468.8 fF),
 | settle | in | high closes the fast-settle switches across each pseudo-resistor |
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
 
-Hold settle high for at least 20 ms after power-up and after any electrode-offset step. With settle low the input nodes recharge only through the pseudo-resistors' femtoamperes, which takes minutes. The output restarts from the input's value at the moment settle falls, so a signal present then appears as an offset that decays with the high-pass time constant.
+Hold settle high for at least 20 ms after power-up and after any electrode-offset step. The benches drive settle with a 10 ns fall (doc/failures/settle_release_timestep.md). With settle low the input nodes recharge only through the pseudo-resistors' femtoamperes, which takes minutes. The output restarts from the input's value at the moment settle falls, so a signal present then appears as an offset that decays with the high-pass time constant.
 
 ## pemlin_chop, the DC-coupled chopper variant
 
@@ -202,9 +197,9 @@ On a clean clone with an empty HOME, .ci/run took 2195 s (36.6 min) on this mach
 
 | fault | configuration | must fail |
 |---|---|---|
-| tests/faults/gate_sink_doubled.patch: the code-4 gate sink drawn at 8 um instead of 4 um, in the schematic and the layout script alike | signoff/pemlin.toml | hp_corner (fHP at fast rises far past 0.5 Hz) |
+| tests/faults/loop_mirror_diode_short.patch: the PMOS diode of the mirror that returns the replica's current to G drawn 2 um long instead of 8 um, in the schematic and the layout script alike | signoff/pemlin.toml | hp_corner (fHP at code 4 rises about four to five times, past 0.5 Hz) |
 | tests/faults/caps_row_link.patch: the capacitor array's side columns joined from row 2, so one unit a column is left off | signoff/pemlin_channel.toml | lvs |
-| tests/faults/follower_well_supply.patch: the well of the floating bias (follower, cascode, gate diode, well driver, level shift) tied to vdd instead of X, in the schematic and the layout script alike | signoff/pemlin.toml | model_cs (C_S from the model's .ac of S rises to about 26 fF) |
+| tests/faults/follower_well_supply.patch: the X well (follower, cascode, well driver, level shift, G's capacitor) tied to vdd instead of X, in the schematic and the layout script alike | signoff/pemlin.toml | model_cs (C_S rises from under 1 fF to about 27 fF in pr_dc at tt) |
 
 ## Tools
 

@@ -2,6 +2,8 @@
 
 pemlin is one fully differential, capacitively coupled biopotential amplifier channel on IHP SG13G2 for the analog front end of a wearable ECG and EEG patch. Each electrode drives a 10 pF input capacitor into a folded-cascode OTA, 100 fF feedback capacitors set the gain of 100, and across each feedback capacitor sits a balanced pseudo-resistor: two PMOS devices joined source to source at a node S, whose shared gate a floating bias holds a coded voltage below S. A 3-bit code sets the high-pass corner, and a settle pin shorts the pseudo-resistors after power-up or an electrode-offset step. The channel draws 7.2 µW at 1.8 V.
 
+The results, the model and the curves below were made with the first floating bias of pemlin_pr, whose high-pass corner the code could not set over the corners. The README's results table holds the extracted figures of the second floating bias, which pemlin_pr now carries; the runs behind this datasheet are not redone yet (signoff/pending).
+
 Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the model. "Extracted" means Magic's extraction of the drawn channel (build/layout/pemlin.gds), simulated in ngspice with the kit's corner models.
 
 ## Pins
