@@ -74,9 +74,10 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
      - The model carries the shunt as a known term. The datasheet marks
        slow-corner fHP as limited by the device model.
      - Now: pr_dc prints the conductance at codes 0, 4 and 7 at every corner;
-       where codes 0 and 7 coincide, the shunt dominates; the model bench
-       carries the settle switch's shunt as its own term and prints its share
-       of the fitted conductance (98% at slow).
+       with the second floating bias the pair carries 116 to 145 fS at code 4
+       (extracted pemlin_pr), far above the shunt. The model bench, which
+       carries the settle switch's shunt as its own term, does not run on the
+       second bias yet (signoff/pending).
    * - R6
      - The tail's output conductance times the mismatch of the CMFB-controlled
        sinks returns common mode as differential. With 20 um2 sinks this gives
@@ -190,7 +191,8 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
        loop's PMOS mirror diode drawn 2 um long instead of 8 um) must fail
        hp_corner; the fault
        tests/faults/follower_well_supply.patch (the floating bias's well on vdd,
-       build "make layout") must fail model_cs, a figure of the model's fit.
+       build "make layout") must fail model_cs, a figure of the model's fit,
+       which waits on signoff/pending with the model bench.
    * - D2
      - Listing pemlin_channel stops the run, because its schematic lacks the
        leaves and the n-well diodes, which Magic does not extract; an element on
