@@ -12,7 +12,9 @@ BLOCK_BENCHES := pr_dc pr_rest pr_dynamic ota_dc cmfb_range
 	caps_matched datasheet_runs thd_points datasheet chop_long
 
 # What CI runs: product tests, the layout, then every configuration in signoff/,
-# side by side, each into its own log.
+# one after another, each into its own log. signoff already runs as many
+# simulations as there are cores; side by side, the configurations shared them
+# three ways and the long tone records ran past their time-outs.
 test: pytest gds signoff
 
 pytest:
@@ -31,11 +33,10 @@ layout_plot: gds
 	$(LAYOUT_PYTHON) tools/render_layout.py $(GDS) doc/plots/layout.png
 
 signoff:
-	@mkdir -p build; status=0; pids=""; \
+	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 || status=1; \
 	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
 	done; \

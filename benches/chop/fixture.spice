@@ -43,7 +43,9 @@ Vc1 c1source 0 pwl(0 0 {ramp} {code1*vdd})
 Rc1 c1source c1 10k
 Vc0 c0source 0 pwl(0 0 {ramp} {code0*vdd})
 Rc0 c0source c0 10k
-Vsettle settlesource 0 pwl(0 0 {ramp} {vdd} {settle_end} {vdd} {settle_end+1u} 0)
+* settle falls in 10 ns, as a CMOS pin does. With a 1 us fall ngspice stopped in
+* the middle of the edge on one mismatch sample (doc/failures/settle_release_timestep.md).
+Vsettle settlesource 0 pwl(0 0 {ramp} {vdd} {settle_end} {vdd} {settle_end+10n} 0)
 Rsettle settlesource settle 10k
 
 * clock, CMOS levels through 10 kohm, high for the first half period

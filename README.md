@@ -158,10 +158,10 @@ CI's records are short. chop_function fits its figure over 200 chopper periods, 
 
 ```
 .ci/run          # install the Python packages, check the tools, then make test
-make test        # pytest, the GDS, then signoff run on every configuration side by side
+make test        # pytest, the GDS, then signoff run on every configuration, one after another
 ```
 
-On a clean clone with an empty HOME, .ci/run took 2195 s (36.6 min) on this machine's 8 cores, with the three configurations side by side. signoff/pemlin_chop.toml spends 2181 s on its rows: its three 32.5 ms tone records and its 20 mismatch runs, at 20 to 40 s of one core per simulated millisecond, set the time. signoff/pemlin.toml spends 876 s on its rows and 181 s on its two faults, and signoff/pemlin_channel.toml under a minute on DRC, LVS, extraction, its row and its fault. This is over the 30-minute aim, and it stands on signoff/pending. An earlier clean-clone run of the same benches, with a long record of `make chop_long` beside it, took 2671 s and gave the same figures.
+With the first floating bias and the three configurations side by side, .ci/run took 2195 s (36.6 min) on a clean clone with an empty HOME, on this machine's 8 cores. With the second bias's benches on the extraction, side by side ran the long tone records past their time-outs (doc/failures/signoff_side_by_side.md), so the configurations now run one after another. The time of a clean-clone run in that order is not recorded yet; it stands on signoff/pending with the 30-minute aim.
 
 | target | what it does |
 |---|---|

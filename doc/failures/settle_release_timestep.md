@@ -24,4 +24,4 @@ Each on copies of the failing decks with the extracted netlists of that run, to 
 
 ## Fix
 
-The bench fixture's settle pulse falls in 10 ns, as a CMOS pin driving the settle pin does, and the model's block run of the release (benches/model/pr_release.sp) falls alike. With that edge the CMFB's rhigh resistors then stopped cm_recovery, power and release at tt or slow, and powerup at slow, milliseconds after the release; those decks run at trtol 1 (powerup at 0.5), and release ends at 12 ms, after its figures at 11 ms. pemlin_chop's fixture keeps its 1 us fall; its runs did not stop there.
+The bench fixture's settle pulse falls in 10 ns, as a CMOS pin driving the settle pin does, and the model's block run of the release (benches/model/pr_release.sp) falls alike. With that edge the CMFB's rhigh resistors then stopped cm_recovery, power and release at tt or slow, and powerup at slow, milliseconds after the release; those decks run at trtol 1 (powerup at 0.5), and release ends at 12 ms, after its figures at 11 ms. pemlin_chop's fixture first kept its 1 us fall, and one of its zero bench's mismatch samples at tt (sample 4) then stopped 0.3 us into the edge, naming ibias; its fixture now falls in 10 ns too, and `signoff sim signoff/pemlin_chop.toml zero --corner tt` ran all ten samples and the nominal channel through it.
