@@ -191,8 +191,9 @@ the bench or run that covers it. "Now" names what exists and runs in CI;
        loop's PMOS mirror diode drawn 2 um long instead of 8 um) must fail
        hp_corner; the fault
        tests/faults/follower_well_supply.patch (the floating bias's well on vdd,
-       build "make layout") must fail model_cs, a figure of the model's fit,
-       which waits on signoff/pending with the model bench.
+       build "make layout") must fail model_cs, a figure of the model's fit;
+       on a patched copy the model bench at tt read C_S at 27.1 fF against
+       2 fF.
    * - D2
      - Listing pemlin_channel stops the run, because its schematic lacks the
        leaves and the n-well diodes, which Magic does not extract; an element on

@@ -150,6 +150,38 @@ def _sweep_tables(simulator, levels_count, half):
     return volts, np.array(terminal), np.array(source)
 
 
+def _split_sweep_tables(simulator, levels_count, half):
+    """Terminal and source currents of one half against (level, volts), from sweeps down and up from S.
+
+    The downward sweep of a low level stops where the terminal reaches ground,
+    so its row is shorter at the low end of the grid; there it holds its value
+    at ground, which no node of the channel goes below.
+    """
+    rows = []
+    for index in range(levels_count):
+        parts = []
+        for part in ("below", "above"):
+            name = f"pr_iv_{half}{index}_{part}.dat"
+            _, columns = simulator.record(name, min_rows=50)
+            for needed in ("v", "terminal", "source"):
+                if needed not in columns:
+                    raise BlockError(f"{name}: no column {needed}")
+            if abs(columns["v"][0]) > 1e-6:
+                raise BlockError(f"{name}: the sweep does not start with the terminal on S")
+            parts.append(columns)
+        below, above = parts
+        rows.append({key: np.r_[below[key][::-1], above[key][1:]] for key in ("v", "terminal", "source")})
+    volts = max((row["v"] for row in rows), key=len)
+    terminal, source = [], []
+    for index, row in enumerate(rows):
+        start = volts.size - row["v"].size
+        if np.max(np.abs(row["v"] - volts[start:])) > 1e-6:
+            raise BlockError(f"pr_iv_{half}{index}: its voltages differ from the longest level's")
+        terminal.append(np.r_[np.full(start, row["terminal"][0]), row["terminal"]])
+        source.append(np.r_[np.full(start, row["source"][0]), row["source"]])
+    return volts, np.array(terminal), np.array(source)
+
+
 def _smooth_near_zero(volts, rows, thermal, anchor, window=0.06, inner=0.03):
     """Channel currents near v = 0 from a fit, since the S port reads them only to a few aA.
 
@@ -179,8 +211,8 @@ def pseudo_resistor(simulator, temperature_c=27.0, switch_shunt=model.MOS_SHUNT)
     sweep = simulator.run("pr_iv", bench_text("model/pr_iv.sp"))
     count = int(figure(sweep, "levels", "pr_iv"))
     levels = np.array([figure(sweep, f"level{index}", "pr_iv") for index in range(count)])
-    volts_a, terminal_a, source_a = _sweep_tables(simulator, count, "a")
-    volts_b, _, source_b = _sweep_tables(simulator, count, "b")
+    volts_a, terminal_a, source_a = _split_sweep_tables(simulator, count, "a")
+    volts_b, _, source_b = _split_sweep_tables(simulator, count, "b")
 
     # S's own current at rest, from the point where both terminals sit on S
     rest_a = np.array([np.interp(0.0, volts_a, row) for row in source_a])
@@ -212,17 +244,20 @@ def pseudo_resistor(simulator, temperature_c=27.0, switch_shunt=model.MOS_SHUNT)
     c_count = int(figure(sweep, "c_levels", "pr_iv"))
     c_at = np.array([figure(sweep, f"c_level{index}", "pr_iv") for index in range(c_count)])
     c_levels = np.array([figure(sweep, f"c_ss_level{index}", "pr_iv") for index in range(c_count)])
-    # More than 0.15 V below vcm, and near the supply at slow, the follower
-    # overshoots S and the small-signal C_S turns negative. The curve runs over
-    # the levels from there up to the first such point, and C_S is held at its
-    # end values beyond them.
-    used = c_at >= common - 0.15 - 1e-9
-    c_at, c_levels = c_at[used], c_levels[used]
-    if c_levels.size < 4 or np.any(c_levels[:4] <= 0):
-        raise BlockError(f"pr_iv: C_S is not positive near S = {c_at[0]:g} V")
-    positive = np.flatnonzero(c_levels <= 0)
-    if positive.size:
-        c_at, c_levels = c_at[:positive[0]], c_levels[:positive[0]]
+    # Some 0.1 V below vcm, and near the supply, the replica loop overshoots S
+    # and the small-signal C_S turns negative. The curve runs over the positive
+    # levels on either side of vcm, and C_S is held at its end values beyond them.
+    centre = np.flatnonzero(np.isclose(c_at, common))
+    if centre.size != 1 or c_levels[centre[0]] <= 0:
+        raise BlockError(f"pr_iv: C_S is not positive at S = {common:g} V")
+    low = high = centre[0]
+    while low > 0 and c_levels[low - 1] > 0:
+        low -= 1
+    while high < c_levels.size - 1 and c_levels[high + 1] > 0:
+        high += 1
+    if high - low < 3:
+        raise BlockError(f"pr_iv: C_S is positive at fewer than 4 levels around S = {common:g} V")
+    c_at, c_levels = c_at[low:high + 1], c_levels[low:high + 1]
 
     # Above the follower's range C_S is a large-signal capacitance, which the
     # fall of S after the release gives against the DC current into S.

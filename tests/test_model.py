@@ -206,7 +206,7 @@ def test_block_run_without_its_figures_fails_clearly(tmp_path):
 
 
 def test_short_sweep_of_a_level_fails_clearly(tmp_path):
-    (tmp_path / "pr_iv_a0.dat").write_text(
+    (tmp_path / "pr_iv_a0_below.dat").write_text(
         "v-sweep v terminal other source\n" + "".join(f"{k} {k} 0 0 0\n" for k in range(10)))
     simulator = Recorded(tmp_path, {"pr_iv": {"levels": 1, "level0": 0.6}})
     with pytest.raises(blocks.BlockError, match="at least 50 needed"):

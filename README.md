@@ -57,7 +57,7 @@ Printed beside the rows (pr_dc, extracted pemlin_pr): V(G) - V(S) at codes 0, 4 
 
 `signoff run signoff/pemlin_channel.toml` judges the drawn channel alone: zero DRC errors, an LVS match of the whole channel against its six design files, and the gain row on the extraction (39.93 to 39.99 dB). Both configurations hold a planted fault, listed below, which they must catch.
 
-Rows marked unmet stand in signoff/pending with their best figure. The model bench (pemlin/model_bench.py) does not run on the second floating bias yet (its pr_iv block run finds C_S not positive near S = 0.45 V at tt and stops on a transient operating point at slow and fast), so the model rows (model_thd, model_fhp, model_cs, model_rectified, model_third), the stretch row dynamic_range and the fault on model_cs stand in signoff/pending; doc/datasheet.md describes the model as fitted to the first floating bias.
+Rows marked unmet stand in signoff/pending with their best figure. The model bench (pemlin/model_bench.py) fits its blocks to the extracted leaves at each corner; on the second floating bias its pemlin_pr block run sweeps each half from S down and from S up, each from a fresh operating point (doc/failures/model_sweep_state.md). doc/datasheet.md still describes the model as fitted to the first floating bias.
 
 The records in runs/ (crossings, datasheet runs, THD points, the model's records, mismatch and tolerance runs) and the datasheet's curves were made with the first floating bias and are not rerun yet; signoff/pending lists them. Only the layout picture is redrawn.
 
@@ -119,27 +119,27 @@ The input chopper moves the sensor's DC and low-frequency signal to f_chop ahead
 
 ### Results
 
-Figures from `signoff run signoff/pemlin_chop.toml` in the clean-clone CI run, on the schematic (tt at 1.8 V and 27 C, slow and fast as for the channel), every one a row of the project's own: the specification names none for this variant. The configuration ends SIGNOFF PASS. Offset, ripple and held ripple are 10 mismatch samples at tt. Every channel bench starts from a supply ramp at 0 V (benches/chop/fixture.spice) with the bridge of 1 kohm a side (benches/chop/bridge.spice).
+Figures from `signoff run signoff/pemlin_chop.toml` in a clean-clone CI run with the second floating bias in pemlin_pr, on the schematic (tt at 1.8 V and 27 C, slow and fast as for the channel), every one a row of the project's own: the specification names none for this variant. The configuration ends SIGNOFF PASS. Offset, ripple and held ripple are 10 mismatch samples at tt. Every channel bench starts from a supply ramp at 0 V (benches/chop/fixture.spice) with the bridge of 1 kohm a side (benches/chop/bridge.spice).
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| function: SINAD of the 9.99 Hz tone on 2 mV DC | at least 40 dB | 60.70 | 61.17 | 59.65 | record | met |
-| function from power-up, tt | at least 40 dB | 60.70 |  |  | record | met |
+| function: SINAD of the 9.99 Hz tone on 2 mV DC | at least 40 dB | 60.61 | 61.22 | 59.70 | record | met |
+| function from power-up, tt | at least 40 dB | 60.61 |  |  | record | met |
 | DC gain, 1 mV step | 39.5 to 40.5 dB | 39.80 | 39.78 | 39.81 | step | met |
-| gain at 9.99 Hz | 39.5 to 40.5 dB | 39.80 | 39.78 | 39.80 | record | met |
-| input offset, 10 samples (least to greatest) | ±10 uV | -5.85 to 2.39 |  |  | zero | met |
-| ripple at f_chop, ripple loop on, worst of 10 samples | at most 5 mVpp | 0.128 to 1.12 |  |  | zero | met |
-| ripple with the ripple loop held, 10 samples (stretch) | at most 5 mVpp | 1.15 to 104.2 | | | zero_held | missed, printed to show the loop |
+| gain at 9.99 Hz | 39.5 to 40.5 dB | 39.80 | 39.78 | 39.79 | record | met |
+| input offset, 10 samples (least to greatest) | ±10 uV | -5.85 to 2.40 |  |  | zero | met |
+| ripple at f_chop, ripple loop on, 10 samples | at most 5 mVpp | 0.082 to 1.39 |  |  | zero | met |
+| ripple with the ripple loop held, 10 samples (stretch) | at most 5 mVpp | 0.57 to 2.79 | | | zero_held | not measured: no value from 2 of 10 samples |
 | input noise, 0.5 to 250 Hz (estimate) | at most 1.5 uVrms | 0.700 | 0.684 | 0.788 | ota_noise | met |
-| THD at 5 Hz, 1 Vpp, static transfer | at most -40 dB | -77.98 | -79.60 | -69.47 | levels | met |
+| THD at 5 Hz, 1 Vpp, static transfer | at most -40 dB | -78.03 | -79.64 | -69.48 | levels | met |
 | input impedance at 9.99 Hz, differential | at least 5 Mohm | 6.28 | 5.69 | 7.04 | record | met |
-| power at 1.8 V | at most 11 uW | 7.39 |  |  | zero | met |
+| power at 1.8 V | at most 11 uW | 7.34 |  |  | zero | met |
 | settling after the input step, to 1% | at most 0.5 ms | 0.244 | 0.244 | 0.244 | step | met |
-| overshoot after the input step | at most 5% | 0.000815 | 0.000417 | 0.00104 | step | met |
-| ripple loop settling after a 5 nA kick | at most 3.5 ms | 1.83 | 1.83 | 1.95 | step | met |
-| ripple 6 ms after power-up | at most 5 mVpp | 0.0442 | 0.0852 | 0.179 | zero | met |
+| overshoot after the input step | at most 5% | 0.000727 | 0.000324 | 0.000986 | step | met |
+| ripple loop settling after a 5 nA kick | at most 3.5 ms | 1.83 | 1.83 | 2.08 | step | met |
+| ripple 6 ms after power-up | at most 5 mVpp | 0.0254 | 0.0712 | 0.196 | zero | met |
 | common-mode recovery after a 5 uA kick | at most 2 ms | 0.0256 | 0.0311 | 0.0272 | zero_held | met |
-| common-mode ripple left after the kick | at most 1 mV | 0.272 | 0.164 | 0.387 | zero_held | met |
+| common-mode ripple left after the kick | at most 1 mV | 0.272 | 0.164 | 0.388 | zero_held | met |
 | gap between the phases | at least 5 ns | 17.21 | 21.95 | 15.36 | clock | met |
 | both phases high at once | at most 0.1 V | 0.000385 | 0.000196 | 0.000592 | clock | met |
 | folding pole over f_chop | at least 4 | 342.5 | 344.0 | 334.2 | ota_ac | met |
@@ -150,7 +150,7 @@ Figures from `signoff run signoff/pemlin_chop.toml` in the clean-clone CI run, o
 
 The noise figure is an estimate, not a simulation of the chopped channel: ngspice has no periodic noise analysis and its devices are silent in transient. benches/chop/ota_chop_noise.sp runs .noise of pemlin_ota_chop with the input chopper, held in phase 1, removes flicker for the devices ahead of the folding chopper, adds back the folded share of their flicker (0.8525 f_k/f_chop of the floor) and the cascodes' flicker, which stays in the band, and scales by (Cin + Cf + Cp)/Cin. The bridge's and the pseudo-resistors' noise are not in it.
 
-The held-ripple row's sample figures come from each sample's first post script in the CI run (build/signoff/pemlin_chop/spec/zero_held/tt_sample_N/post.log). signoff took no value from 4 of the 10 samples, because the common-mode recovery that the same bench then measures looks at each output alone, and the held ripple keeps each output tens of millivolts from vcm; that item is on signoff/pending. The nominal runs measure 0.005 to 0.014 mVpp with the loop held, since the schematic without mismatch has no offset to chop.
+The held-ripple row's sample figures come from each sample's first post script in the CI run (build/signoff/pemlin_chop/spec/zero_held/tt_sample_N/post.log). signoff took no value from 2 of the 10 samples, because the common-mode recovery that the same bench then measures looks at each output alone, and the held ripple keeps each output tens of millivolts from vcm; that item is on signoff/pending. The nominal runs measure 0.004 to 0.012 mVpp with the loop held, since the schematic without mismatch has no offset to chop.
 
 CI's records are short. chop_function fits its figure over 200 chopper periods, a quarter of the tone's period, and chop_thd takes the static transfer at 16 phases of the 5 Hz sine. `make chop_long` runs one whole period of each at tt, into runs/chop_long_tt.txt. Over the whole 9.99 Hz period, whose input sweeps 0 to 4 mV, SINAD is 51.1 dB, the gain 39.80 dB and the input impedance 6.37 Mohm (schematic): the quarter-period window reads about 10 dB better, and both meet the 40 dB row. The recorded 5 Hz run drove twice the intended amplitude through a deck error and clipped at 1.81 Vpp; the deck is corrected and the 1 Vpp run is not made yet (signoff/pending).
 

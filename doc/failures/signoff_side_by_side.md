@@ -1,6 +1,6 @@
 # Tone records past their time-outs with the configurations side by side
 
-`make signoff` started the three configurations side by side. Each signoff run keeps as many simulations going as the machine has cores (eight here), so up to 24 ngspice processes shared eight cores. Once pemlin_pr had its replica-loop bias and the channel's transient benches ran on the extraction at tighter truncation tolerances, the long runs no longer fitted their time-outs: in one clean-clone .ci/run, signoff/pemlin.toml stopped thd, record and powerup at tt after 20 minutes, and signoff/pemlin_chop.toml stopped its record at tt after 45 minutes. Alone, pemlin_chop's record at tt takes 2 ms of simulated time in 65 s of one core, so its 32.5 ms take about 18 minutes.
+`make signoff` started the three configurations side by side. Each signoff run keeps as many simulations going as the machine has cores (eight here), so up to 24 ngspice processes shared eight cores. Once pemlin_pr had its replica-loop bias and the channel's transient benches ran on the extraction at tighter truncation tolerances, the long runs no longer fitted their time-outs: in one clean-clone .ci/run, signoff/pemlin.toml stopped thd, record and powerup at tt after 20 minutes, and signoff/pemlin_chop.toml stopped its record at tt after 45 minutes. Run alone with ngspice on one core, pemlin_chop's record at tt took 1311 s for its 32.5 ms, a third of that time beside a CI run.
 
 ## Fix
 
