@@ -53,7 +53,7 @@ Figures from `signoff run signoff/pemlin.toml` as CI runs it, on the netlist tha
 | output step at the settle release (project) | ±5 mV | 0.05 | 0.02 | 0.13 | release | extracted | met |
 | release step, 10 samples (project) | ±5 mV | -0.002 to 0.100 | | | release | extracted | met |
 
-Printed beside the rows (pr_dc, extracted pemlin_pr): V(G) - V(S) at codes 0, 4 and 7 is -37, -132 and -153 mV at tt, -179, -263 and -282 mV at slow and +231, +59 and +32 mV at fast; C_S is 0.37, 0.37 and 0.44 fF at code 0 and 0.37, 0.37 and 0.38 fF at code 4. release prints V(S) - V(a) 10 ms after the release: 0.15 to 0.54 mV over the corners and samples. The rows of powerup (function_tt, startup), thd_ref (stretch), cm_recovery and the model bench are given below the table from the CI run.
+Printed beside the rows (pr_dc, extracted pemlin_pr): V(G) - V(S) at codes 0, 4 and 7 is -37, -132 and -153 mV at tt, -179, -263 and -282 mV at slow and +231, +59 and +32 mV at fast; C_S is 0.37, 0.37 and 0.44 fF at code 0 and 0.37, 0.37 and 0.38 fF at code 4. release prints V(S) - V(a) 10 ms after the release: 0.15 to 0.54 mV over the corners and samples. From the same run: powerup, from a supply ramp at 0 V, gives function_tt (at least 40 dB) at 57.5 dB at tt, and startup (at most 50 ms) at 0, 0.040 and 0 ms at tt, slow and fast, since the outputs follow vcm up the ramp; cm_recovery (at most 2 ms) is 0.027, 0.032 and 0.028 ms. The model bench, fitted at each corner to the extracted leaves, reads the 5 Hz THD within 0.16, 0.19 and 0.38 dB of the extracted channel's (model_thd, at most 3 dB), the high-pass corner at 0.184, 0.207 and 0.200 Hz (model_fhp, at most 0.5 Hz), C_S at 0.373, 0.371 and 0.382 fF (model_cs, at most 2 fF), pemlin_pr's DC current within 0.004% at tt and 0.015% at fast (model_rectified, at most 2%) and its third harmonic within 0.08 and 0.11 dB (model_third, at most 3 dB), and a dynamic range of 63.6, 64.0 and 62.3 dB (dynamic_range, stretch, at least 60 dB). In thd_ref the conventional channel, a schematic with estimated wire loads at the same high-pass corner, reaches -25.9 dB THD at 0.92 Vpp where pemlin's extracted channel reaches -60.3 dB at 1.00 Vpp, 34.4 dB better (thd_vs_conventional, stretch, at least 15 dB).
 
 `signoff run signoff/pemlin_channel.toml` judges the drawn channel alone: zero DRC errors, an LVS match of the whole channel against its six design files, and the gain row on the extraction (39.93 to 39.99 dB). Both configurations hold a planted fault, listed below, which they must catch.
 
@@ -161,7 +161,7 @@ CI's records are short. chop_function fits its figure over 200 chopper periods, 
 make test        # pytest, the GDS, then signoff run on every configuration, one after another
 ```
 
-With the first floating bias and the three configurations side by side, .ci/run took 2195 s (36.6 min) on a clean clone with an empty HOME, on this machine's 8 cores. With the second bias's benches on the extraction, side by side ran the long tone records past their time-outs (doc/failures/signoff_side_by_side.md), so the configurations now run one after another. The time of a clean-clone run in that order is not recorded yet; it stands on signoff/pending with the 30-minute aim.
+With the first floating bias and the three configurations side by side, .ci/run took 2195 s (36.6 min) on a clean clone with an empty HOME, on this machine's 8 cores. With the second bias's benches on the extraction, side by side ran the long tone records past their time-outs (doc/failures/signoff_side_by_side.md), so the configurations now run one after another. In that order a clean-clone .ci/run with an empty HOME took 5689 s (94.8 min): signoff/pemlin.toml spent 3323 s on its rows, set by powerup's 2 s records at trtol 0.5 and thd_ref, and 248 s on its faults, signoff/pemlin_channel.toml under a minute, and signoff/pemlin_chop.toml 2072 s on its rows. This is far over the 30-minute aim, and it stands on signoff/pending.
 
 | target | what it does |
 |---|---|
