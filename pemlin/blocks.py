@@ -130,16 +130,22 @@ def deck_parameter(text, name):
 
 # Pseudo-resistor
 
+def _sweep_record(simulator, name):
+    """One sweep record with its voltage, terminal and source columns."""
+    _, columns = simulator.record(name, min_rows=50)
+    for needed in ("v", "terminal", "source"):
+        if needed not in columns:
+            raise BlockError(f"{name}: no column {needed}")
+    return columns
+
+
 def _sweep_tables(simulator, levels_count, half):
     """Terminal and source currents of one half against (level, volts)."""
     volts = None
     terminal, source = [], []
     for index in range(levels_count):
         name = f"pr_iv_{half}{index}.dat"
-        _, columns = simulator.record(name, min_rows=50)
-        for needed in ("v", "terminal", "source"):
-            if needed not in columns:
-                raise BlockError(f"{name}: no column {needed}")
+        columns = _sweep_record(simulator, name)
         v = columns["v"]
         if volts is None:
             volts = v
@@ -162,10 +168,7 @@ def _split_sweep_tables(simulator, levels_count, half):
         parts = []
         for part in ("below", "above"):
             name = f"pr_iv_{half}{index}_{part}.dat"
-            _, columns = simulator.record(name, min_rows=50)
-            for needed in ("v", "terminal", "source"):
-                if needed not in columns:
-                    raise BlockError(f"{name}: no column {needed}")
+            columns = _sweep_record(simulator, name)
             if abs(columns["v"][0]) > 1e-6:
                 raise BlockError(f"{name}: the sweep does not start with the terminal on S")
             parts.append(columns)
