@@ -4,4 +4,4 @@
 
 ## Fix
 
-`make signoff` runs the configurations one after another, each into its own log, and prints the logs and the pending list after the last one. The time-outs are unchanged.
+`make signoff` runs the configurations one after another, each into its own log, and prints the logs and the pending list after the last one. In the first clean-clone run in that order, signoff/pemlin.toml still stopped thd and record at slow and powerup at every corner after 20 minutes, with up to four other simulations beside it on the machine, so thd and record now have 40 minutes, powerup 90, and thd_ref and the model bench 60 (signoff/pemlin.toml). The next clean-clone run, with nothing beside it, passed in 5689 s.
